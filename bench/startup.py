@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import numpy as np
+
+import whole
+from whole import CELLS, UNIT
+from model import measure
+from droop import CALIBRATING, REFRESH, SLOT, array_deck, calibration, leaving, steering
+
+FIRST_SLOT = 47.5e-9
+REFRESHES = 6
+MIDDLE = 300e-9
+TAIL = 10e-9
+TOLERANCE = 0.002 * UNIT
+
+
+def schedule(stop):
+    initial = {cell: steering(cell == 0) for cell in range(CELLS)}
+    changes = {}
+
+    # the spare is calibrating at the start, then the rotation runs from cell 0
+    initial[CELLS - 1] = CALIBRATING
+    changes[CELLS - 1] = leaving(FIRST_SLOT - SLOT, False)
+    for slot in range(int((stop - FIRST_SLOT) / SLOT) + 2):
+        cell = slot % CELLS
+        for signal, events in calibration(FIRST_SLOT + slot * SLOT, cell == 0).items():
+            changes.setdefault(cell, {}).setdefault(signal, []).extend(events)
+    return initial, changes
+
+
+def run(env, rail, level):
+    times = FIRST_SLOT + np.arange(REFRESHES) * REFRESH + MIDDLE
+    stop = times[-1] + TAIL
+    initial, changes = schedule(stop)
+    deck = array_deck(env, f"start-up of the calibration from {rail}", [level] * CELLS,
+                      initial, changes, ["i(vsense)"], stop)
+    whole.ngspice(env, deck, f"startup_{rail}")
+    wave = env.folder / f"startup_{rail}.wave"
+    (env.folder / "array.wave").rename(wave)
+    time, (current,) = measure.read_wrdata(wave, ["i(vsense)"])
+    return measure.sample(time, current, times)
+
+
+def main():
+    env = whole.Environment()
+    figures = {}
+    worst = 0
+    with open(env.folder / "startup.txt", "w") as out:
+        for rail, level in (("vdd", env.vdd), ("vss", 0.0)):
+            currents = run(env, rail, level)
+            out.write(f"{rail}: cell 0 current after refreshes 1 to {REFRESHES}, uA: "
+                      + " ".join(f"{value * 1e6:.4f}" for value in currents) + "\n")
+            error = np.abs(currents - currents[-1])
+            if error[-2] > TOLERANCE:
+                raise SystemExit(f"start-up from {rail} has not converged: the last two "
+                                 f"refreshes differ by {error[-2] * 1e9:.0f} nA")
+            outside = np.flatnonzero(error > TOLERANCE)
+            worst = max(worst, outside[-1] + 2 if outside.size else 1)
+            figures[f"startup_{rail}_first_error_pct"] = 100 * (currents[0] - currents[-1]) / UNIT
+    print(f"refreshes = {worst}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,135 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import streams  # noqa: E402
+
+PERIOD = 2.5e-9
+CLOCK_DELAY = 1.0e-9
+THERM_OFFSET = 1.0e-9
+SETTLED = 2.25e-9
+LATENCY = 2
+UNIT = 125e-6
+CELLS = 17
+SLOT = 16
+RELEASE_TO_SLOT0 = 15
+
+
+class Environment:
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            "set ngbehavior=hsa\n")
+
+
+def edge_time(edge):
+    return CLOCK_DELAY + edge * PERIOD
+
+
+def ngspice(env, deck, name):
+    (env.folder / f"{name}.spice").write_text(deck)
+    log = env.folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=env.folder,
+                              stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode or "Error" in text or "error:" in text.lower():
+        raise SystemExit(f"ngspice failed on {name}.spice, see {log}")
+    return text
+
+
+def bias_point(env):
+    text = ngspice(env, f"""bias point
+.include {env.header}
+.include {env.netlist}
+vdd vdd 0 {{vdd}}
+ib ibias 0 25u
+xb vdd 0 ibias vbc vgref cal 0 steer_bias
+.control
+tran 1n 200n
+let vg = v(vgref)[length(v(vgref))-1]
+echo "vgref $&vg"
+.endc
+.end
+""", "bias")
+    for line in text.splitlines():
+        if line.startswith("vgref "):
+            return float(line.split()[1])
+    raise SystemExit("bias run printed no VGREF")
+
+
+def bus(name):
+    return " ".join(f"{name}{cell}" for cell in range(CELLS))
+
+
+def whole_circuit(env, codes, release, vectors, name, extra=""):
+    """Runs the whole circuit on a stream of codes given by edge at the drivers.
+
+    RST_N is released so that `release` is the first edge that sees it high.
+    """
+    therm = env.folder / f"{name}.therm"
+    streams.write_dsource(therm, codes[LATENCY:], CLOCK_DELAY, PERIOD, THERM_OFFSET)
+    therm.write_text("0 " + " ".join(["0s"] * 16) + "\n" + therm.read_text())
+
+    vgref = bias_point(env)
+    holds = " ".join(f"v(xtop.xarr.xc{cell}.g)={vgref:.6f}" for cell in range(CELLS))
+    release_time = edge_time(release - 1) + THERM_OFFSET
+    stop = edge_time(len(codes) - 1) + PERIOD
+    probes = " ".join(vectors)
+    cosim = (ROOT / "bench" / "steer_seq_cosim.spice").read_text()
+    (env.folder / "steer_seq_cosim.spice").write_text(cosim.replace("$ROOT", str(ROOT)))
+    ngspice(env, f"""{name} whole circuit
+.include {env.header}
+.include {env.netlist}
+.include {ROOT}/spice/steer_array.spice
+.include {ROOT}/spice/steer_top.spice
+.include steer_seq_cosim.spice
+
+* supply, bias current and clock through their source impedances
+vdd vdd 0 {{vdd}}
+ib ibias 0 25u
+cib ibias 0 1p
+rclk clksrc clk 50
+vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY - 25e-12:.4e} 50p 50p 1.2n {PERIOD:.4e})
+rrst rstsrc rst_n 1k
+vrst rstsrc 0 pwl(0 0 {release_time:.4e} 0 {release_time + 50e-12:.4e} {{vdd}})
+
+* stream and sequencer
+atherm [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15] therm
+.model therm d_source(input_file="{therm.name}")
+xseq vdd 0 clkseq rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ {bus("sel")}
++ {bus("off")}
++ {bus("calen")}
++ {bus("samp")}
++ preset steer_seq_cosim
+
+* the IP and the bench capacitance
+xtop vdd 0 ibias clk outp outn clkseq
++ {bus("sel")}
++ {bus("off")}
++ {bus("calen")}
++ {bus("samp")}
++ preset steer_top
+cbp outp 0 1p
+cbn outn 0 1p
+.options klu
+.ic {holds}
+{extra}
+.control
+save {probes}
+tran 20p {stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.wave {probes}
+.endc
+.end
+""", name)
+    return env.folder / f"{name}.wave"

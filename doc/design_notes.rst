@@ -1,0 +1,55 @@
+Design notes
+============
+
+Each entry is a failure met while the circuit was built, with its cause and
+the fix. Figures come from schematic runs of ``bench/cellop.spice`` or of the
+benches named.
+
+Trim in weak inversion left the cascode in triode
+-------------------------------------------------
+
+A first trim of pfet_01v8_lvt w=48 l=0.35 at gm/ID 12 carried its share at
+a Vsg of only 0.36 V (tt) and 0.23 V (ff_hot). In calibration B equals G, so B
+sat within 0.4 V of VDD and the cascode had no drain-source voltage left. The
+current of a calibrated cell then differed from the reference by 3.2 % at
+ff_hot once it returned to service. Because the cascode only holds S while it
+is saturated, the trim must have a large Vsg: it is now w=2.4 l=0.35 in strong
+inversion at a quarter of the unit current, which puts G 0.6 V below VDD at
+ff_hot. Its gm fell to 112 to 141 uS, so the hold capacitor went from about
+1 pF to 0.58 pF to keep the loop time constant near 5 ns.
+
+A pfet_01v8 cascode needed its gate at the ground rail
+------------------------------------------------------
+
+With the cascode a pfet_01v8, its Vsg of about 1.3 V at ss_cold put VBC at
+0.06 V and still left the main source 50 mV into triode. The cascode is
+pfet_01v8_lvt, and the VBC diode is a narrow pfet_01v8_lvt, so VDD - S is set
+near 0.3 V at every corner. The main source stays pfet_01v8, matched to the
+reference branch.
+
+One switch type cannot follow G across the corners
+--------------------------------------------------
+
+G in calibration is 0.66 V at ss_cold and 1.34 V at ff_hot. An nfet sampling
+switch has almost no overdrive at ff_hot and a pfet one none at ss_cold, the
+same failure the second review found for the calibration switch. The
+calibration switch, both sampling switches and the clamp of the middle node
+are transmission gates.
+
+The reference sink left saturation at ss_cold
+---------------------------------------------
+
+A narrow VBNC diode (w=0.5 l=2) put VBNC at 1.43 V and forced the sink's
+cascode into triode once CAL fell to 0.37 V. The diode is now w=1 l=2 and
+the sink devices are four times wider, so the sink holds to about 0.45 V.
+
+The whole circuit simulated too slowly
+--------------------------------------
+
+A first driver of 84 devices brought the whole circuit to about 2150
+transistors, and 100 ns took 7.5 minutes of CPU, so one dac run would have
+taken two hours. ngspice spends its time in device evaluation at about 56
+time points a nanosecond. The driver was redrawn with far fewer devices, and
+the whole-circuit decks use the KLU solver, which cut the factor time by five
+and the run time by about 1.7 on this circuit. Device bypass and the gear
+method did not help.

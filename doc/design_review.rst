@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit existed, and
+concrete cases were worked through it at the worst corner. A second reading of
+the plan added three cases. The findings below are kept with the run or test
+that covers each one. Where the cover is a bench that is not built yet, the
+finding stands on the pending list in ``signoff/pending`` and says so here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A pfet_01v8 trim has a threshold near 1.17 V at ss_cold. Diode-connected
+       through its cascode it puts B and CAL near 0.05 V at 1.62 V, below the
+       sink's compliance, and the service stack was up to 0.4 V short.
+     - high
+     - The trim, its VGREF replica and the steering and calibration switches
+       are pfet_01v8_lvt. The cascode became pfet_01v8_lvt too (see the design
+       notes). B in service is the switch's Vsg with body effect.
+     - dac bench at ss_cold and ff_hot, which prints the smallest saturation
+       margin of the cell devices in service (``sat_margin_service_mv``) and
+       in calibration (``sat_margin_cal_mv``); cal_error and function rows
+   * - DR-2
+     - 2 pF with 60 uS gave a 33 ns loop time constant against the window, and
+       start-up from VDD needed 6 to 15 refreshes. The droop budget was off by
+       a factor of 1000.
+     - high
+     - Hold capacitor 0.58 pF and a trim of 110 to 140 uS, so the loop time
+       constant is about 5 ns. Leakage budget of about 1 nA.
+     - cal_error read after the first calibration (dac bench), cal_startup
+       from both rails (startup bench), cal_loop_stability (calloop bench)
+   * - DR-3
+     - At the make, CAL at the calibration level joined the drain of the next
+       cell at the service level, and about 60 fC went into an output every
+       40 ns with a data-dependent sign.
+     - high
+     - PRESET holds CAL at a replica of the service level of B (a 1/5 steering
+       switch at 1/5 of the current) from cycle 14 until the break.
+     - dac bench, which prints the worst handover charge
+       (``handover_charge_fc``); the model bench and the planted fault that
+       removes the pre-set are not built yet and are listed as pending
+   * - DR-4
+     - Feeding back only the rounding error left clipped samples unshaped, and
+       the ideal modulator gave 49 to 62 dB at -3 dBFS.
+     - high
+     - The whole error of the limited output is fed back, clamped at 4 LSB.
+       The tone sits on bin 513 of 2^15.
+     - ``tests/test_modulator.py``: ideal SQNR at least 66 dB at -3 dBFS on
+       bin 513 (70.7 dB), recovery from +1 dBFS
+   * - DR-5
+     - Reset left CAL with no cell and release entered slot 0 with no make. An
+       asynchronous reset mid-slot left a cell with no current path.
+     - high
+     - Reset holds slot 16 with the spare on CAL. Release enters slot 0 through
+       the ordinary handover. A cell keeps CALEN one edge after its OFF
+       register drops, and SAMP closes only while the driver is off.
+     - dac bench, which holds reset through the raw measurement, releases it
+       and checks that cell 0 starts sampling on the expected edge; the
+       sequencer's own bench that checks every cycle is not built yet
+   * - DR-6
+     - CALEN and SAMP registered on the falling edge had 1.25 ns and missed
+       setup by 0.51 ns at the slow corner.
+     - high
+     - Every control changes on a rising edge.
+     - sequencer_setup in the flow bench, not built yet
+   * - DR-7
+     - A -3 dBFS stream of one refresh held codes 0 and 16 about twice, and a
+       code was missing in up to 30 % of records.
+     - medium
+     - INL and the worst sample come from a seeded uniform stream with exactly
+       16 samples of every code. A stream with fewer than 8 of any code fails.
+     - ``tests/test_measure.py``: a truncated record and a missing code fail
+   * - DR-8
+     - The bench table summed to about 300 to 380 CPU minutes.
+     - medium
+     - The function rows share the dac bench's runs, block runs are short.
+     - CPU time of every bench and the wall time of CI in the README
+   * - DR-9
+     - The start-up bench covered too few windows, and a measure that finds no
+       event kept its old value.
+     - medium
+     - The start-up bench runs six refreshes from each rail. Every command
+       bench exits non-zero when a measure finds no event.
+     - cal_startup (startup bench)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - SAMP opened and PRESET moved CAL on the same edge, so PRESET could act
+       first through the cell's local inverters and take charge from G.
+     - high
+     - SAMP of cell P opens at cycle 13 and PRESET follows at cycle 14. The
+       window is 11 cycles (27.5 ns).
+     - dac bench (cal_error); the sequencer bench that checks the order is not
+       built yet and is listed as pending
+   * - SR-2
+     - A PMOS calibration switch has a Vsg near its threshold at ss_cold, where
+       B in calibration is about 0.66 V, and cannot carry 125 uA.
+     - high
+     - The calibration switch is a transmission gate with an nfet_01v8_lvt
+       beside the pfet_01v8_lvt. The sampling switch and its clamp are
+       transmission gates for the same reason, because G ranges from 0.66 V at
+       ss_cold to 1.34 V at ff_hot.
+     - dac bench at ss_cold (``sat_margin_cal_mv`` includes the reference
+       sink, which leaves saturation if the switch drops too much)
+   * - SR-3
+     - The model agreement row fed the model the cell currents of the same
+       transistor run, so it agrees almost by construction and never checks
+       the parameters behind SNDR.
+     - high
+     - The model takes its cell currents before and after calibration from its
+       own block runs, with the same mismatch applied in both netlists.
+     - not built yet; the rule stands in the description of the model's
+       pending entry
