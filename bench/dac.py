@@ -6,11 +6,12 @@ from whole import CELLS, SETTLED, SLOT, UNIT
 from model import measure, streams
 
 SETTLE_CYCLES = 12
-RAMP_HOLD = 3
+RAMP_HOLD = 2
 WINDOW = range(3, 14)
 HANDOVER = (14, 15, 0, 1, 2)
 TAIL = 6
 LEVELS_SEED = 1
+LEVELS_PER_CODE = 8
 
 
 def plan():
@@ -50,7 +51,7 @@ def plan():
     handovers = handovers[:-1]
 
     uniform_start = len(codes)
-    uniform = [int(code) for code in streams.levels_stream(LEVELS_SEED)]
+    uniform = [int(code) for code in streams.levels_stream(LEVELS_SEED, LEVELS_PER_CODE)]
     codes += uniform + [0] * TAIL
     return {
         "codes": codes,

@@ -26,8 +26,8 @@ cwp dp 0 5f
 cwn dn 0 5f
 ib vdd b 125u
 cb b 0 30f
-xsp outp dp b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xsn outn dn b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xsp outp dp b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.6 ps=25.2 nf=2
+xsn outn dn b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=3.48 pd=12.6 ps=25.2 nf=2
 xsc cal calb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 vcal cal 0 0.75
 xload outp outn 0 steer_load
@@ -43,8 +43,8 @@ xpck ckin 0 0 vdd vdd pclk sky130_fd_sc_hd__clkbuf_4
 cpck pclk 0 10f
 xpbd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xprobe vdd 0 pclk pd 0 pdp pdn steer_driver
-cpp pdp 0 15f
-cpn pdn 0 15f
+cpp pdp 0 20f
+cpn pdn 0 20f
 
 .control
 save v(vdrv) v(clk) v(dp) v(dn) v(b) i(vdrv) v(pclk) v(pd) v(pdp) v(pdn)

@@ -46,7 +46,7 @@ def pwl(initial, changes):
         if new != level:
             points += [(time, level), (time + EDGE, new)]
             level = new
-    return " ".join(f"{time:.4e} {LEVEL[value]}" for time, value in points)
+    return " ".join(f"{time * 1e9:.4f}n {LEVEL[value]}" for time, value in points)
 
 
 def array_deck(env, title, holds, initial, changes, probes, stop):
@@ -108,16 +108,14 @@ def main():
     changes = {0: leaving(FIRST_SLOT, True)}
     first = FIRST_SLOT + SAMPLE_OPEN + DELAY
 
-    # CAL must always have a cell, as in service. Left alone, the reference sink pulls it to
-    # ground and upsets VBC and VGREF for about 150 ns. Cells 1 and 2 calibrate twice, so that
-    # both samples fall at the same point of a slot.
+    # the other cells take CAL in turn as in service, because a CAL left alone is pulled to
+    # ground by the reference sink and upsets VBC and VGREF for about 150 ns. Cells 1 and 2
+    # calibrate twice so that both samples fall at the same point of a slot.
     last = first + REFRESH
-    slot = 1
-    while FIRST_SLOT + slot * SLOT < last:
+    for slot in range(1, int((last - FIRST_SLOT) / SLOT) + 1):
         cell = (slot - 1) % (CELLS - 1) + 1
         for signal, events in calibration(FIRST_SLOT + slot * SLOT, False).items():
             changes.setdefault(cell, {}).setdefault(signal, []).extend(events)
-        slot += 1
 
     probes = ["i(vsense)", "v(xarr.xc0.g)"]
     deck = array_deck(env, "droop of a held cell over one refresh", [vgref] * CELLS,

@@ -23,7 +23,7 @@ tran 10p 250n
 let half = v(vdd)[0]/2
 meas tran t_clock when v(clk)=$&half rise=1
 meas tran t_release when v(rst_n)=$&half rise=1
-meas tran t_spare_hold when v(samp16)=$&half fall=1
+meas tran t_spare_hold when v(samp16)=$&half fall=1 td=12n
 meas tran t_preset when v(preset)=$&half rise=1
 meas tran t_make0 when v(calen0)=$&half rise=1
 meas tran t_spare_bit0 when v(sel16)=$&half rise=1

@@ -20,7 +20,7 @@ def schedule(stop):
     # the spare is calibrating at the start, then the rotation runs from cell 0
     initial[CELLS - 1] = CALIBRATING
     changes[CELLS - 1] = leaving(FIRST_SLOT - SLOT, False)
-    for slot in range(int((stop - FIRST_SLOT) / SLOT) + 2):
+    for slot in range(int((stop - FIRST_SLOT) / SLOT) + 1):
         cell = slot % CELLS
         for signal, events in calibration(FIRST_SLOT + slot * SLOT, cell == 0).items():
             changes.setdefault(cell, {}).setdefault(signal, []).extend(events)

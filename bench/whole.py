@@ -79,7 +79,19 @@ def whole_circuit(env, codes, release, vectors, name, extra=""):
     therm.write_text("0 " + " ".join(["0s"] * 16) + "\n" + therm.read_text())
 
     vgref = bias_point(env)
-    holds = " ".join(f"v(xtop.xarr.xc{cell}.g)={vgref:.6f}" for cell in range(CELLS))
+    # hold nodes at VGREF, and every driver's state as after reset with code 0, so that
+    # no cell starts with its drain floating at VDD
+    holds = [f"v(xtop.xarr.xc{cell}.g)={vgref:.6f}" for cell in range(CELLS)]
+    for cell in range(CELLS):
+        off = cell == CELLS - 1
+        state = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1, "om": int(off),
+                 "omb": int(not off), "os": int(not off), "oq": int(off),
+                 "dp": 1, "dn": int(off)}
+        holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in state.items()
+                  if node not in ("dp", "dn")]
+        holds += [f"v(xtop.{node}{cell})={{vdd*{level}}}" for node, level in state.items()
+                  if node in ("dp", "dn")]
+    holds = " ".join(holds)
     release_time = edge_time(release - 1) + THERM_OFFSET
     stop = edge_time(len(codes) - 1) + PERIOD
     probes = " ".join(vectors)

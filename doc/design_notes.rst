@@ -49,7 +49,35 @@ The whole circuit simulated too slowly
 A first driver of 84 devices brought the whole circuit to about 2150
 transistors, and 100 ns took 7.5 minutes of CPU, so one dac run would have
 taken two hours. ngspice spends its time in device evaluation at about 56
-time points a nanosecond. The driver was redrawn with far fewer devices, and
-the whole-circuit decks use the KLU solver, which cut the factor time by five
-and the run time by about 1.7 on this circuit. Device bypass and the gear
-method did not help.
+time points a nanosecond. The whole-circuit decks use the KLU solver, which
+cut the factor time by five and the run time by about 1.7 on this circuit.
+Device bypass, the gear method and ``xtrtol`` did not help. The driver was
+redrawn with 36 devices, the signal buffers became buf_1 and the clock leg
+clkbuf_8. A whole-circuit cycle still costs about 4 s of CPU, so the dac
+bench takes 8 samples of each code for its levels (the least the
+measurement accepts) instead of a whole refresh of 16.
+
+A dynamic driver put clock feedthrough on the outputs
+-----------------------------------------------------
+
+A 23-device driver with true single-phase clocking left DP and DN floating
+while CLK was low. Each clock edge then moved the gate of the on switch, and
+the differential output jumped by 22 mV on the rising edge and fell by 17 mV
+on the falling one, about 0.4 LSB, so the full-scale step never settled to
+0.25 LSB (settle bench, tt). The driver keeps dynamic nodes only inside the
+slave (DT and DS, held by their gate load for half a cycle) and drives DP and
+DN from static gates. Each side's pull-up waits for the other side to fall,
+so the pair crosses below 0.09 V at every corner (driver bench).
+
+The first clock edges upset the bias
+------------------------------------
+
+The sequencer's outputs read 0 until its first edges after reset, so the
+spare was neither off nor on CAL for about 4 ns. CAL fell to ground, the
+spare's drain floated up and then emptied into OUTN, and the kick on VBC and
+VGREF took more than 60 ns to settle, with the output drifting by 4 % over
+the settle bench. The VBC diode now carries 100 uA (tau about 8 ns on 5 pF
+of cascode gates) and VBN has 0.8 pF of decoupling. The benches start from
+the reset state: hold nodes at VGREF, every driver's nodes as after code 0,
+and the spare's OFF, CALEN and SAMP held high for the first 10 ns in the
+bench harness. The output is then flat to 0.1 mV from the first cycle.

@@ -140,6 +140,11 @@ def handover_charge(t, v, t_start, t_stop, baseline, resistance):
 
 
 def step_overshoot(t, v, t_step, flat=1e-3):
+    """Overshoot as a fraction of the step after t_step, and the final value.
+
+    The last fifth of the record must stay within `flat` of the step, or the response
+    has not settled.
+    """
     times, values = window(t, v, t_step, t[-1])
     start, final = values[0], values[-1]
     step = final - start

@@ -12,9 +12,9 @@ SLOT_CYCLES = 16
 POWER_CYCLES = 100
 
 
-def levels_stream(seed=SEED):
-    # a drawn stream can miss a code, so one refresh holds exactly 16 of each
-    codes = np.repeat(np.arange(modulator.LEVELS), SLOTS * SLOT_CYCLES // modulator.LEVELS)
+def levels_stream(seed=SEED, per_code=SLOTS * SLOT_CYCLES // modulator.LEVELS):
+    # a drawn stream can miss a code, so the stream holds exactly per_code of each
+    codes = np.repeat(np.arange(modulator.LEVELS), per_code)
     return np.random.default_rng(seed).permutation(codes)
 
 

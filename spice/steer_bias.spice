@@ -8,14 +8,15 @@ xref2 IBIAS VBC X1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.5 as=7 p
 xdecp IBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps clock coupling off VBP
 
 * cascode gate of the pmos side
-xvbc1 VBC VBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets VDD - S near 0.3 V
-xvbc2 VBC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 25 uA from the nmos reference
+xvbc1 VBC VBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=11.6 ps=11.6 $ dense diode sets VDD - S near 0.3 V, 100 uA so 5 pF of cascode gates settle in 8 ns
+xvbc2 VBC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=5.8 as=5.8 pd=35 ps=35 $ 100 uA, four times xmn4
 
 * pmos mirror into the nmos reference
 xmn1 X2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=35 ps=35 $ copy of xref1
 xmn2 VBN VBC X2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.5 as=7 pd=25 ps=50 $ copy of xref2
 xmn3 VBN VBNC X3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1/5 of the sink cascode
 xmn4 X3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1/5 of the sink, long for matching
+xdecn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds VBN when the sink's drain jumps
 
 * cascode gate of the nmos side
 xvnc1 X4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=35 ps=35 $ copy of xref1

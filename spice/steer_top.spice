@@ -7,10 +7,11 @@
 + SAMP0 SAMP1 SAMP2 SAMP3 SAMP4 SAMP5 SAMP6 SAMP7 SAMP8 SAMP9 SAMP10 SAMP11 SAMP12 SAMP13 SAMP14 SAMP15 SAMP16
 + PRESET
 
-* clock buffers, one leg for the drivers and one for the sequencer
+* clock buffers, the sequencer is clocked after the drivers so that its outputs
+* change well after the drivers have latched (hold at ss_cold)
 xck0 CLK VSS VSS VDD VDD CK0 sky130_fd_sc_hd__clkbuf_4
 xck1 CK0 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_8
-xck2 CK0 VSS VSS VDD VDD CLKSEQ sky130_fd_sc_hd__clkbuf_2
+xck2 CLKD VSS VSS VDD VDD CLKSEQ sky130_fd_sc_hd__clkbuf_2
 
 * sequencer outputs into the drivers and cells
 xbs0 SEL0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_1
