@@ -59,6 +59,7 @@ def main():
     print(f"phase_margin_deg = {measure.two_pole_phase_margin(overshoot):.4g}")
     print(f"calloop_overshoot_pct = {overshoot * 100:.3g}")
     print(f"calloop_tau_ns = {tau * 1e9:.4g}")
+    whole.print_cpu()
 
 
 if __name__ == "__main__":

@@ -184,6 +184,7 @@ def main():
     results["sat_margin_cal_mv"] = calibration * 1e3
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    whole.print_cpu()
 
 
 if __name__ == "__main__":

@@ -131,6 +131,7 @@ def main():
         out.write(f"hold node: {held[0]:.6f} V to {held[1]:.6f} V\n")
     print(f"droop_pct = {100 * abs(end - start) / UNIT:.4g}")
     print(f"hold_slope_uv_per_us = {(held[1] - held[0]) / REFRESH:.4g}")
+    whole.print_cpu()
 
 
 if __name__ == "__main__":

@@ -23,6 +23,7 @@ def main():
     times, current = measure.window(time, supply, start, stop)
     average = -np.sum((current[1:] + current[:-1]) / 2 * np.diff(times)) / (stop - start)
     print(f"power_mw = {average * env.vdd * 1e3:.4g}")
+    whole.print_cpu()
 
 
 if __name__ == "__main__":

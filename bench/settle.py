@@ -36,6 +36,7 @@ def main():
     print(f"settle_rise_ns = {up * 1e9:.4g}")
     print(f"settle_fall_ns = {down * 1e9:.4g}")
     print(f"settle_ns = {max(up, down) * 1e9:.4g}")
+    whole.print_cpu()
 
 
 if __name__ == "__main__":

@@ -59,6 +59,7 @@ def main():
     print(f"refreshes = {worst}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    whole.print_cpu()
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -145,3 +146,9 @@ wrdata {name}.wave {probes}
 .end
 """, name)
     return env.folder / f"{name}.wave"
+
+
+def print_cpu():
+    """CPU time of the simulations this bench ran, as a figure of its own."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
