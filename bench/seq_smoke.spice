@@ -54,5 +54,7 @@ echo "sample0_edge = $&sample0_edge"
 echo "spare_bit1_edge = $&spare_bit1_edge"
 echo "break0_edge = $&break0_edge"
 echo "clock_to_output_ns = $&clock_to_output_ns"
+let hold_lead_edges = preset_edge - spare_hold_edge
+echo "hold_lead_edges = $&hold_lead_edges"
 .endc
 .end

@@ -10,7 +10,9 @@ from model import streams  # noqa: E402
 
 PERIOD = 2.5e-9
 CLOCK_DELAY = 1.0e-9
-THERM_OFFSET = 1.0e-9
+# THERM and RST_N change 2 ns after the source edge, half way between edges of
+# the sequencer's clock, which lags the source by 0.4 to 1 ns across the corners
+THERM_OFFSET = 2.0e-9
 SETTLED = 2.25e-9
 LATENCY = 2
 UNIT = 125e-6

@@ -81,3 +81,30 @@ of cascode gates) and VBN has 0.8 pF of decoupling. The benches start from
 the reset state: hold nodes at VGREF, every driver's nodes as after code 0,
 and the spare's OFF, CALEN and SAMP held high for the first 10 ns in the
 bench harness. The output is then flat to 0.1 mV from the first cycle.
+
+The drivers latched data one edge early at ss_cold
+--------------------------------------------------
+
+With the sequencer clocked from its own leg of the clock tree, the drivers'
+clock at ss_cold, -40 C arrived after the sequencer's outputs had already
+changed, and part of the drivers took the next code one edge early (settle
+bench, one settled sample at -194 mV of a full scale of 444 mV). The
+sequencer's clock is now buffered from the drivers' clock, so its outputs
+always change after the drivers have latched. Setup has most of a cycle to
+spare.
+
+The stream raced the sequencer's clock
+--------------------------------------
+
+Moving the sequencer's clock behind the drivers' put its edge 0.7 to 1 ns
+after the source edge at ss_cold, where THERM and RST_N changed at 1.0 ns. In
+one of three ss_cold samples of the dac bench the sequencer left reset one
+edge early, and the bench stopped on its check that cell 0 starts sampling on
+the expected edge. THERM and RST_N now change 2.0 ns after the source edge.
+
+The master latch of the driver was too weak at ss_cold
+------------------------------------------------------
+
+At ss_cold, -40 C the master's transmission gate of minimum width lost to its
+keeper within the half cycle, and the output never switched (settle bench).
+The gate is twice minimum and the keepers are 4 um long.

@@ -111,8 +111,9 @@ Second review
      - high
      - SAMP of cell P opens at cycle 13 and PRESET follows at cycle 14. The
        window is 11 cycles (27.5 ns).
-     - dac bench (cal_error); the sequencer bench that checks the order is not
-       built yet and is listed as pending
+     - row hold_before_preset of ``signoff/steer.toml``, from the sequencer
+       in ngspice (seq_smoke bench, ``hold_lead_edges``); the sequencer's own
+       bench that checks the order every slot is not built yet and is pending
    * - SR-2
      - A PMOS calibration switch has a Vsg near its threshold at ss_cold, where
        B in calibration is about 0.66 V, and cannot carry 125 uA.
@@ -121,8 +122,9 @@ Second review
        beside the pfet_01v8_lvt. The sampling switch and its clamp are
        transmission gates for the same reason, because G ranges from 0.66 V at
        ss_cold to 1.34 V at ff_hot.
-     - dac bench at ss_cold (``sat_margin_cal_mv`` includes the reference
-       sink, which leaves saturation if the switch drops too much)
+     - row cal_headroom of ``signoff/steer.toml``: the dac bench's
+       ``sat_margin_cal_mv`` includes the reference sink, which leaves
+       saturation if the switch drops too much, at every corner
    * - SR-3
      - The model agreement row fed the model the cell currents of the same
        transistor run, so it agrees almost by construction and never checks

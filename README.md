@@ -30,10 +30,37 @@ capacitor, while the spare carries its bit. A full refresh of 17 slots takes
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Value (worst) | Corner | From | Run |
+|---|---|---|---|---|---|
+| cal_error | at most 0.2 % | 0.10 % / 0.28 % / 0.16 % | tt / ss_cold / ff_hot, 3 mismatch samples each | schematic | CI run A |
+| raw_error (printed, stretch) | none | 2.23 % / 2.76 % / 1.93 % | tt / ss_cold / ff_hot | schematic | CI run A |
+| droop | at most 0.1 % | 0.0029 % | ff_hot | schematic | CI run A |
+| settle | at most 2.0 ns | 1.40 / 1.68 / 1.14 ns | tt / ss_cold / ff_hot, worst of -40 C and 85 C | schematic | CI run A |
+| inl | at most 0.02 LSB | 0.013 / 0.023 / 0.010 LSB | tt / ss_cold / ff_hot | schematic | CI run A |
+| function_tt | at most 0.5 LSB | 0.025 LSB | tt, 3 samples | schematic | CI run A |
+| function | at most 0.5 LSB | 0.025 / 0.081 / 0.015 LSB | tt / ss_cold / ff_hot | schematic | CI run A |
+| power | at most 10 mW | 5.11 mW (sequencer not counted) | tt | schematic | CI run A |
+| cal_loop_stability | at least 60 deg | 72.4 / 76.4 / 76.4 deg | tt / ss_cold / ff_hot | schematic, from the step response | CI run A |
+| cal_startup | at most 4 refreshes | 2 / 2 / 2 | tt / ss_cold / ff_hot, from both rails | schematic | CI run A |
+| sndr, sfdr, sndr_stretch | at least 50 dB, 56 dBc, 54 dB | not built | | model | |
+| model_agreement | at most 0.01 LSB | not built | | model | |
+| sequencer rows | see the locked file | not built | | | |
 
-Every figure above is from a schematic run of `signoff run signoff/steer.toml`
-(transistors, with estimated wire loads; nothing is drawn or extracted yet).
+Figures the dac bench prints beside its rows (CI run A): worst handover charge
+9.9 / 15.7 / 15.3 fC (budget 30 fC), smallest saturation margin under
+calibration 84 / 48 mV at ss_cold / ff_hot and 211 mV at tt, and in service
+105 mV at tt, 159 mV at ss_cold and -26 mV at ff_hot, where the on steering
+switch leaves saturation at the highest output level.
+
+CI run A is `bash .ci/run` on a clean clone of commit 44cb02d, on this
+machine's 8 cores, whose `signoff run` ended in SIGNOFF FAIL: one of the three
+ss_cold samples of the dac bench failed its check that cell 0 starts sampling
+on the expected edge, because THERM and RST_N changed 1.0 ns after the source
+edge, too close to the sequencer's clock at ss_cold. They now change at 2.0 ns.
+SS_COLD_RERUN
+
+Every figure above is from a schematic run (transistors with estimated wire
+loads). Nothing is drawn or extracted yet.
 The rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which `signoff run` prints.
 
@@ -56,7 +83,19 @@ pending list holds rows, the run ends in SIGNOFF OPEN.
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run |
 |---|---|---|---|---|---|
-BENCH_TABLE
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv | Whole circuit with the sequencer, then a margin run of one cell and the bias | 1.23 us (491 cycles) | 9 (3 samples at 3 corners) | 37 to 41 min |
+| settle | settle_ns | Whole circuit | 60 ns | 6 (3 corners at -40 C and 85 C) | 2.5 to 3.6 min |
+| power | power_mw | Whole circuit | 260 ns | 1 | 7.7 min |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 26 s |
+| calloop | phase_margin_deg | One cell under calibration and the bias | 0.3 us | 3 | 3 s |
+| startup | refreshes | Array and bias, from each rail | 2 x 4.1 us | 3 | 2.6 to 2.9 min |
+| seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s |
+
+CPU times are the `cpu_s` figures of CI run A (seq_smoke from a `signoff sim`
+run). The whole of CI run A took WALL_TIME of wall time on 8 cores, most of it
+two waves of dac runs, which is well over the aim of about 40 minutes. The
+dac bench's time goes into device evaluation at about 50 time points a
+nanosecond on some 1300 transistors.
 
 The whole-circuit benches run the sequencer's RTL in Icarus through d_cosim,
 with bridge edges of 100 ps and a clock-to-output of 250 ps, and buffer its
