@@ -2,7 +2,7 @@ steer_driver clock-to-output, crossing, setup, hold and energy
 .include ../spice/steer_driver.spice
 .include ../spice/steer_load.spice
 
-.param lead=600p
+.param advance=600p
 
 * supplies, the driver under test on its own for its energy
 vdd vdd 0 {vdd}
@@ -37,8 +37,8 @@ con outn 0 1p
 * the calibration switch closes a cycle before OFF and opens a cycle after it
 vcalb calb 0 pwl(0 {vdd} 9n {vdd} 9.05n 0 17n 0 17.05n {vdd})
 
-* probe driver whose D rises lead before source edge 2 and falls lead before edge 4
-vprobe pdin 0 pulse(0 {vdd} {3.475n - lead} 50p 50p 4.95n 20n)
+* probe driver whose D rises advance before source edge 2 and falls advance before edge 4
+vprobe pdin 0 pulse(0 {vdd} {3.475n - advance} 50p 50p 4.95n 20n)
 xpck ckin 0 0 vdd vdd pclk sky130_fd_sc_hd__clkbuf_4
 cpck pclk 0 10f
 xpbd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
@@ -99,7 +99,7 @@ let logic_errors = (lp2 gt low) + (ln2 lt high) + (lp3 lt high) + (ln3 gt low) +
 meas tran charge integ i(vdrv) from=3.3n to=8.3n >> measures.log
 let energy_pj = -charge * supply / 2 * 1e12
 
-* probe reference at a long lead, and the source-to-pin offsets of both D edges
+* probe reference at a long advance, and the source-to-pin offsets of both D edges
 meas tran pqr trig v(pclk) val=$h rise=1 td=3.3n targ v(pdp) val=$h fall=1 td=3.3n >> measures.log
 meas tran pqf trig v(pclk) val=$h rise=1 td=8.3n targ v(pdn) val=$h fall=1 td=8.3n >> measures.log
 meas tran plr trig v(pd) val=$h rise=1 td=2.5n targ v(pclk) val=$h rise=1 td=3.3n >> measures.log
@@ -126,13 +126,13 @@ echo "off_exit_ps = $&off_exit_ps"
 echo "energy_pj = $&energy_pj"
 echo "logic_errors = $&logic_errors"
 
-* setup: bisect the shortest lead whose clock to output stays within 10%
+* setup: bisect the shortest advance whose clock to output stays within 10%
 set lo = -100e-12
 set hi = 600e-12
 repeat 7
   let mid = ($lo + $hi) / 2
   set m = "$&mid"
-  alterparam lead = $m
+  alterparam advance = $m
   reset
   tran 5p 12n
   meas tran qr trig v(pclk) val=$h rise=1 td=3.3n targ v(pdp) val=$h fall=1 td=3.3n >> measures.log
@@ -151,7 +151,7 @@ set hi = $setup
 repeat 7
   let mid = ($lo + $hi) / 2
   set m = "$&mid"
-  alterparam lead = $m
+  alterparam advance = $m
   reset
   tran 5p 12n
   meas tran qr trig v(pclk) val=$h rise=1 td=3.3n targ v(pdp) val=$h fall=1 td=3.3n >> measures.log

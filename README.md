@@ -104,6 +104,13 @@ counts the supply current of the analog blocks, the drivers and the kit
 buffers. The sequencer's own power is not yet counted, because it still runs
 as RTL and not as a synthesised netlist.
 
+`bench/driver.spice` (the driver's delays, crossing, setup and hold) and
+`bench/cellop.spice` (operating points and saturation margins of one cell in
+service and one under calibration) are design decks. No row reads them, so
+`signoff run` skips them. They run with `signoff sim signoff/steer.toml
+driver --corner tt`, and cellop needs `--schematic` because it reads device
+parameters.
+
 The measurement code (levels, INL, worst sample, cell errors, settling time,
 handover charge) is in `model/measure.py` and is tested in
 `tests/test_measure.py`. The modulator is tested in `tests/test_modulator.py`.
