@@ -32,23 +32,25 @@ capacitor, while the spare carries its bit. A full refresh of 17 slots takes
 
 | Row | Limit | Value (worst) | Corner | From | Run |
 |---|---|---|---|---|---|
-| cal_error | at most 0.2 % | 0.10 % / 0.28 % / 0.16 % | tt / ss_cold / ff_hot, 3 mismatch samples each | schematic | CI run A |
-| raw_error (printed, stretch) | none | 2.23 % / 2.76 % / 1.93 % | tt / ss_cold / ff_hot | schematic | CI run A |
+| cal_error | at most 0.2 % | 0.10 % / 0.42 % / 0.16 % | tt / ss_cold / ff_hot, 3 mismatch samples each | schematic | CI run A, ss_cold run B |
+| raw_error (printed, stretch) | none | 2.23 % / 2.76 % / 1.93 % | tt / ss_cold / ff_hot | schematic | CI run A, ss_cold run B |
 | droop | at most 0.1 % | 0.0029 % | ff_hot | schematic | CI run A |
 | settle | at most 2.0 ns | 1.40 / 1.68 / 1.14 ns | tt / ss_cold / ff_hot, worst of -40 C and 85 C | schematic | CI run A |
-| inl | at most 0.02 LSB | 0.013 / 0.023 / 0.010 LSB | tt / ss_cold / ff_hot | schematic | CI run A |
+| inl | at most 0.02 LSB | 0.013 / 0.023 / 0.012 LSB | tt / ss_cold / ff_hot | schematic | CI run A, ss_cold run B |
 | function_tt | at most 0.5 LSB | 0.025 LSB | tt, 3 samples | schematic | CI run A |
-| function | at most 0.5 LSB | 0.025 / 0.081 / 0.015 LSB | tt / ss_cold / ff_hot | schematic | CI run A |
+| function | at most 0.5 LSB | 0.025 / 0.089 / 0.016 LSB | tt / ss_cold / ff_hot | schematic | CI run A, ss_cold run B |
 | power | at most 10 mW | 5.11 mW (sequencer not counted) | tt | schematic | CI run A |
 | cal_loop_stability | at least 60 deg | 72.4 / 76.4 / 76.4 deg | tt / ss_cold / ff_hot | schematic, from the step response | CI run A |
 | cal_startup | at most 4 refreshes | 2 / 2 / 2 | tt / ss_cold / ff_hot, from both rails | schematic | CI run A |
+| cal_headroom (own row) | at least 0 mV | 211 / 84 / 36 mV | tt / ss_cold / ff_hot | schematic | CI run A, ss_cold run B |
+| hold_before_preset (own row) | at least 1 edge | 1 edge | tt | sequencer RTL in ngspice | `signoff sim` of seq_smoke |
 | sndr, sfdr, sndr_stretch | at least 50 dB, 56 dBc, 54 dB | not built | | model | |
 | model_agreement | at most 0.01 LSB | not built | | model | |
 | sequencer rows | see the locked file | not built | | | |
 
 Figures the dac bench prints beside its rows (CI run A): worst handover charge
 9.9 / 15.7 / 15.3 fC (budget 30 fC), smallest saturation margin under
-calibration 84 / 48 mV at ss_cold / ff_hot and 211 mV at tt, and in service
+calibration 84 / 36 mV at ss_cold / ff_hot and 211 mV at tt, and in service
 105 mV at tt, 159 mV at ss_cold and -26 mV at ff_hot, where the on steering
 switch leaves saturation at the highest output level.
 
@@ -57,7 +59,12 @@ machine's 8 cores, whose `signoff run` ended in SIGNOFF FAIL: one of the three
 ss_cold samples of the dac bench failed its check that cell 0 starts sampling
 on the expected edge, because THERM and RST_N changed 1.0 ns after the source
 edge, too close to the sequencer's clock at ss_cold. They now change at 2.0 ns.
-SS_COLD_RERUN
+Run B is `signoff sim signoff/steer.toml dac --corner ss_cold --samples 3` on
+commit 6edd1b2, which has that change. All three ss_cold samples found cell 0
+sampling on the expected edge, and gave cal_error 0.22 to 0.42 %, inl 0.022
+to 0.023 LSB, worst sample 0.080 to 0.089 LSB and cal_headroom 84 to 131 mV.
+The whole of CI has not been run again on that commit. The rows cal_error
+and inl, missed at ss_cold, stand in `signoff/pending` with these figures.
 
 Every figure above is from a schematic run (transistors with estimated wire
 loads). Nothing is drawn or extracted yet.
@@ -92,7 +99,7 @@ pending list holds rows, the run ends in SIGNOFF OPEN.
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s |
 
 CPU times are the `cpu_s` figures of CI run A (seq_smoke from a `signoff sim`
-run). The whole of CI run A took WALL_TIME of wall time on 8 cores, most of it
+run). The whole of CI run A took about 80 minutes of wall time on 8 cores, most of it
 two waves of dac runs, which is well over the aim of about 40 minutes. The
 dac bench's time goes into device evaluation at about 50 time points a
 nanosecond on some 1300 transistors.
