@@ -72,7 +72,7 @@ def bus(name):
     return " ".join(f"{name}{cell}" for cell in range(CELLS))
 
 
-def whole_circuit(env, codes, release, vectors, name, extra=""):
+def whole_circuit(env, codes, release, vectors, name):
     """Runs the whole circuit on a stream of codes given by edge at the drivers.
 
     RST_N is released so that `release` is the first edge that sees it high.
@@ -137,7 +137,6 @@ cbp outp 0 1p
 cbn outn 0 1p
 .options klu
 .ic {holds}
-{extra}
 .control
 save {probes}
 tran 20p {stop:.4e}
