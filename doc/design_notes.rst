@@ -108,3 +108,18 @@ The master latch of the driver was too weak at ss_cold
 At ss_cold, -40 C the master's transmission gate of minimum width lost to its
 keeper within the half cycle, and the output never switched (settle bench).
 The gate is twice minimum and the keepers are 4 um long.
+
+Calibration error at ss_cold is above its limit
+-----------------------------------------------
+
+cal_error reads 0.22 to 0.42 % at ss_cold against 0.2 % (dac bench, three
+mismatch samples), while tt and ff_hot read 0.10 % and 0.16 %. Two causes
+were measured and are not fixed yet. When SAMP closes, B and CAL still sit
+at the service level, and the charge they share moves G by 23 mV (ss_cold)
+to 180 mV (ff_hot), which the 11-cycle window does not fully remove. And the
+cascoded cell has about 0.6 Mohm of output resistance against the 10 Mohm
+budget (calloop, startup and droop runs), because the trim works at the edge
+of triode, so the calibrated current moves when B returns to the service
+level. Both act through each cell's own devices, so their spread reaches the
+cell errors. The rows cal_error and inl stand in the pending list with these
+figures.
