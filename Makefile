@@ -17,8 +17,11 @@ streams:
 gmid:
 	$(PYTHON) gmid/make_tables.py
 
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
 # the dac bench at the typical corner, its levels and a plot of them
-dac: all
+dac: deps all
 	signoff sim $(CONFIG) dac --corner tt --samples 0
 	$(PYTHON) -m model.plot_levels $(DAC_RUN)/levels.txt build/dac_levels.png
 
@@ -34,4 +37,4 @@ test: unit signoff
 clean:
 	rm -rf build
 
-.PHONY: all seq streams gmid dac unit signoff test clean
+.PHONY: all deps seq streams gmid dac unit signoff test clean

@@ -79,7 +79,7 @@ The project needs `signoff`, the sign-off command installed on these machines
 off. On a fresh machine:
 
 ```
-make dac        # the dac bench at the typical corner, its levels and build/dac_levels.png
+make dac        # installs the Python packages, runs the dac bench at tt, writes its levels and build/dac_levels.png
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
