@@ -86,14 +86,11 @@ def whole_circuit(env, codes, release, vectors, name):
     # no cell starts with its drain floating at VDD
     holds = [f"v(xtop.xarr.xc{cell}.g)={vgref:.6f}" for cell in range(CELLS)]
     for cell in range(CELLS):
-        off = cell == CELLS - 1
-        state = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1, "om": int(off),
-                 "omb": int(not off), "os": int(not off), "oq": int(off),
-                 "dp": 1, "dn": int(off)}
-        holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in state.items()
-                  if node not in ("dp", "dn")]
-        holds += [f"v(xtop.{node}{cell})={{vdd*{level}}}" for node, level in state.items()
-                  if node in ("dp", "dn")]
+        off = int(cell == CELLS - 1)
+        inner = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1,
+                 "om": off, "omb": 1 - off, "os": 1 - off, "oq": off}
+        holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in inner.items()]
+        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})={{vdd*{off}}}"]
     holds = " ".join(holds)
     release_time = edge_time(release - 1) + THERM_OFFSET
     stop = edge_time(len(codes) - 1) + PERIOD
