@@ -1,11 +1,12 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIG = signoff/steer.toml
+ARRAY_CONFIG = signoff/steer_array.toml
 # enough workers that the nine dac runs share the cores in one wave
 JOBS ?= 12
 DAC_RUN = build/signoff/steer.sim.dac/spec/dac/tt
 
-all: seq streams
+all: seq streams pex
 
 seq: build/seq/steer_seq.vvp
 
@@ -19,13 +20,36 @@ streams:
 gmid:
 	$(PYTHON) gmid/make_tables.py
 
+# the drawn array
+layout: build/steer_array.gds
+
+build/steer_array.gds: layout/steer_array.py spice/steer_cell.spice
+	$(PYTHON) layout/steer_array.py --out $@
+
+# the extracted array with its parallel fingers merged, which the drawn configuration simulates
+pex: build/pex/steer_array.spice
+
+build/pex/steer_array.spice: build/steer_array.gds spice/steer_array.spice layout/merge_fingers.py
+	signoff extract $(ARRAY_CONFIG) -D pex= steer_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/steer_array.spice --out $@
+
+layout-check: pex
+	signoff run $(ARRAY_CONFIG) | tee build/steer_array.log
+
+# a picture of the array for the documents
+picture: doc/layout.png
+
+doc/layout.png: build/steer_array.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
+
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# the dac bench at the typical corner, its levels and a plot of them
+# the dac bench at the typical corner, plots of its levels and cell errors
 dac: deps all
 	signoff sim $(CONFIG) dac --corner tt --samples 0
-	$(PYTHON) -m model.plot_levels $(DAC_RUN)/levels.txt build/dac_levels.png
+	$(PYTHON) -m model.plots levels $(DAC_RUN)/levels.txt build/dac_levels.png
+	$(PYTHON) -m model.plots cells $(DAC_RUN)/cell_errors.txt build/cell_errors.png
 
 # the shortest bench of each block at the crossed corners, once, outside CI
 CROSSED_CORNERS = ss_hot ff_cold ff_hot_low ss_cold_passive_low ff_hot_passive_high
@@ -41,7 +65,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run $(ARRAY_CONFIG) -j 2 | tee build/signoff_array.log
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
+	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff
@@ -49,4 +75,4 @@ test: unit signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps seq streams gmid dac crossed unit signoff test clean
+.PHONY: all deps seq streams gmid layout pex layout-check picture dac crossed unit signoff test clean

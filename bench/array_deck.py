@@ -101,12 +101,13 @@ def deck(env, title, schedule, holds, probes, stop, tmax, name):
     """Array, bias and load, with cell 0 into OUTP through the sense source vsense."""
     ports = "\n".join("+ " + " ".join(f"{signal}{cell}" for cell in range(CELLS))
                       for signal in ("dp", "dn", "calen", "samp"))
-    ic = " ".join(f"v(xarr.xc{cell}.g)={hold:.6f}" for cell, hold in enumerate(holds))
+    ic = " ".join(f"v(xarr.{whole.array_net(env, cell, 'g')})={hold:.6f}"
+                  for cell, hold in enumerate(holds))
     probes = " ".join(probes)
     return f"""{title}
 .include {env.header}
 .include {env.netlist}
-.include {whole.ROOT}/spice/steer_array.spice
+{whole.array_include(env)}
 
 * supply and bias
 vdd vdd 0 {{vdd}}

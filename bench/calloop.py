@@ -88,7 +88,19 @@ def open_cell(netlist):
     return "\n".join([" ".join(header), *body, f".ends {OPEN_CELL}", ""])
 
 
-def cell_in_calibration(cell):
+def idle_array(env):
+    """The array in service beside the cell in calibration, for the load that CAL carries: the off
+    calibration switches of the other cells and, once drawn, the wiring. Every cell steers to
+    OUTP with its sampling switch open, so its drain sits at the service level as in the rotation;
+    its hold node is left to the switches' leakage, which holds it near VGREF. The array holds all
+    17 cells where the others are 16, which adds one off switch."""
+    controls = "\n".join("+ " + " ".join([level] * whole.CELLS) for level in ("0", "vdd", "0", "0"))
+    return f"""{whole.array_include(env)}
+xidle vdd 0 ibias vbc vgref cal outp outn
+{controls} steer_array"""
+
+
+def cell_in_calibration(env, cell):
     return f"""* supply and bias
 vdd vdd 0 {{vdd}}
 ib ibias 0 25u
@@ -96,6 +108,7 @@ xb vdd 0 ibias vbc vgref cal 0 0 steer_bias
 
 * cell in calibration, steering pair off
 {cell}
+{idle_array(env)}
 xl outp outn 0 steer_load
 vdp dpsrc 0 {{vdd}}
 rdp dpsrc dp 100
@@ -149,7 +162,7 @@ def step_deck(env):
 .include {env.header}
 .include {env.netlist}
 
-{cell_in_calibration(cell)}
+{cell_in_calibration(env, cell)}
 * one percent of the unit current into CAL
 istep 0 cal pwl(0 0 {STEP_TIME:.4e} 0 {STEP_TIME + EDGE:.4e} {STEP:.4e})
 
@@ -175,7 +188,7 @@ def main():
 .include {env.netlist}
 .include {OPEN_CELL}.spice
 
-{cell_in_calibration(cell)}"""
+{cell_in_calibration(env, cell)}"""
     frequency, gain = loop_gain(env, "calloop loop gain of one cell in calibration", circuit,
                                 "g", TRIM_GATE)
     margin, crossover = measure.loop_margin(frequency, gain)

@@ -22,10 +22,13 @@ SAMPLE_CLOSE = 3
 SERVICE = ["xs.xmain", "xs.xcasc", "xs.xsp"]
 CALIBRATION = ["xc.xmain", "xc.xcasc", "xb.xsk1", "xb.xsk2"]
 
-GATES = [f"v(xtop.xarr.xc{cell}.g)" for cell in range(CELLS)]
 SAMPS = [f"v(samp{cell})" for cell in range(CELLS)]
 PROBES = ["v(outp)", "v(outn)", "v(xtop.clkd)", "v(precal)", "v(xtop.cal)",
-          "v(xtop.xbias.vgcal)"] + SAMPS + GATES
+          "v(xtop.xbias.vgcal)"] + SAMPS
+
+
+def gate_probes(env):
+    return [f"v(xtop.xarr.{whole.array_net(env, cell, 'g')})" for cell in range(CELLS)]
 
 
 def plan():
@@ -78,9 +81,9 @@ def plan():
     }
 
 
-def figures(wave, steps, vdd):
-    time, columns = measure.read_wrdata(wave, PROBES)
-    named = dict(zip(PROBES, columns))
+def figures(wave, steps, vdd, gates):
+    time, columns = measure.read_wrdata(wave, PROBES + gates)
+    named = dict(zip(PROBES + gates, columns))
     outp, outn, clock = named["v(outp)"], named["v(outn)"], named["v(xtop.clkd)"]
     diff = outp - outn
     count = len(steps["codes"]) - 1
@@ -120,7 +123,12 @@ def figures(wave, steps, vdd):
             settled[held].mean(), resistance))
 
     np.savetxt(wave.with_name("levels.txt"), levels, header="level of codes 0 to 16, V")
-    windows = calibration_windows(time, named, vdd)
+    raw_errors = np.append(measure.cell_errors(raw), np.nan)
+    np.savetxt(wave.with_name("cell_errors.txt"),
+               np.column_stack([raw_errors, measure.cell_errors(calibrated)]),
+               header="cell errors of cells 0 to 16 before and after calibration, %; "
+                      "the spare has no raw figure")
+    windows = calibration_windows(time, named, vdd, gates)
     return windows, {
         "raw_error_pct": measure.worst_cell_error(raw),
         "cal_error_pct": measure.worst_cell_error(calibrated),
@@ -132,14 +140,14 @@ def figures(wave, steps, vdd):
     }
 
 
-def calibration_windows(time, named, vdd):
+def calibration_windows(time, named, vdd, gates):
     """G step at the close of SAMP, CAL before it, the pre-set disturbance and the
     change of G over the last two cycles, for every calibration window after reset."""
     precal = measure.crossings(time, named["v(precal)"], vdd / 2)
     cal, vgcal = named["v(xtop.cal)"], named["v(xtop.xbias.vgcal)"]
     windows = []
     for cell in range(CELLS):
-        gate = named[GATES[cell]]
+        gate = named[gates[cell]]
         closes = measure.crossings(time, named[SAMPS[cell]], vdd / 2)
         opens = measure.crossings(time, named[SAMPS[cell]], vdd / 2, rising=False)
         for close in closes[closes > time[0] + 10e-9]:
@@ -169,8 +177,9 @@ def calibration_windows(time, named, vdd):
 def main():
     env = whole.Environment()
     steps = plan()
-    wave = whole.whole_circuit(env, steps["codes"], steps["release"], PROBES, "dac", TMAX)
-    windows, results = figures(wave, steps, env.vdd)
+    gates = gate_probes(env)
+    wave = whole.whole_circuit(env, steps["codes"], steps["release"], PROBES + gates, "dac", TMAX)
+    windows, results = figures(wave, steps, env.vdd, gates)
     found, gm = cell_deck.margins(env, results.pop("output_max_v"), whole.bias_point(env))
     results["sat_margin_service_mv"] = min(found[device] for device in SERVICE) * 1e3
     results["sat_margin_cal_mv"] = min(found[device] for device in CALIBRATION) * 1e3

@@ -24,7 +24,7 @@ def main():
     schedule.leave(0, FIRST_SLOT, True)
     schedule.rotate(range(1, CELLS), FIRST_SLOT + SLOT, last)
 
-    probes = ["i(vsense)", "v(xarr.xc0.g)"]
+    probes = ["i(vsense)", f"v(xarr.{whole.array_net(env, 0, 'g')})"]
     time, (current, gate) = array_deck.simulate(
         env, "droop", "droop of a held cell over one refresh", schedule, [vgref] * CELLS,
         probes, last + DELAY, TMAX)

@@ -5,7 +5,8 @@ import whole
 from model import measure, streams
 
 RELEASE = 4
-CYCLES = 100
+# 80 cycles leave about 60 whole periods, almost four slots of the rotation, to average over
+CYCLES = 80
 SKIP = 20
 TMAX = 100e-12
 

@@ -3,12 +3,13 @@ import numpy as np
 
 import array_deck
 import whole
-from array_deck import CELLS, REFRESH, SLOT
+from array_deck import BREAK, CELLS, MAKE, REFRESH, SAMPLE_CLOSE, SAMPLE_OPEN, SLOT, at
 from whole import UNIT
 from model import measure
 
 FIRST_SLOT = 47.5e-9
-REFRESHES = 6
+# five refreshes tell a start within four, the row's limit, from one that is slower
+REFRESHES = 5
 MIDDLE = 300e-9
 TAIL = 10e-9
 TOLERANCE = 0.002 * UNIT
@@ -19,15 +20,35 @@ def run(env, rail, level):
     times = FIRST_SLOT + np.arange(REFRESHES) * REFRESH + MIDDLE
     stop = times[-1] + TAIL
 
-    # the spare is calibrating at the start, then the rotation runs from cell 0
-    schedule = array_deck.Schedule(outp=[0])
-    schedule.leave(CELLS - 1, FIRST_SLOT - SLOT, False)
-    schedule.rotate(range(CELLS), FIRST_SLOT, stop, outp=[0])
-
     time, (current,) = array_deck.simulate(
-        env, f"startup_{rail}", f"start-up of the calibration from {rail}", schedule,
+        env, f"startup_{rail}", f"start-up of the calibration from {rail}", one_cell(),
         [level] * CELLS, ["i(vsense)"], stop, TMAX)
     return measure.sample(time, current, times)
+
+
+def one_cell():
+    """Cell 0 calibrates in its slot of every refresh, and the spare holds CAL in between.
+
+    The other cells stay in service with their hold nodes where they started, so that the run
+    takes steps only around two handovers a refresh. Cell 0 meets CAL as in the rotation: the
+    spare leaves at cell 0's break and joins again in the next slot, with the pre-sets of both
+    joins.
+    """
+    spare = CELLS - 1
+    schedule = array_deck.Schedule(outp=[0])
+    schedule.leave(spare, FIRST_SLOT - SLOT, False)
+    for refresh in range(REFRESHES):
+        start = FIRST_SLOT + refresh * REFRESH
+        schedule.calibrate(0, start, True)
+        join, following = start + SLOT, start + REFRESH
+        changes = {
+            f"calen{spare}": [(at(join, MAKE), 1), (at(following, BREAK - 16), 0)],
+            f"dn{spare}": [(join, 1), (following, 0)],
+            f"samp{spare}": [(at(join, SAMPLE_CLOSE), 1), (at(following, SAMPLE_OPEN - 16), 0)],
+        } | array_deck.bias_changes(join)
+        for name, events in changes.items():
+            schedule.changes[name].extend(events)
+    return schedule
 
 
 def main():

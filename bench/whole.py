@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -68,6 +69,21 @@ echo "vgref $&vg"
     raise SystemExit("bias run printed no VGREF")
 
 
+def array_drawn(env):
+    """Whether the configured cells hold the extracted array, whose inner nets are flat."""
+    text = Path(env.netlist).read_text()
+    return re.search(r"^\s*\.subckt\s+steer_array\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def array_net(env, cell, net):
+    """Name of a cell's inner net inside steer_array (xc3.g, or xc3_g once extracted)."""
+    return f"xc{cell}_{net}" if array_drawn(env) else f"xc{cell}.{net}"
+
+
+def array_include(env):
+    return "" if array_drawn(env) else f".include {ROOT}/spice/steer_array.spice"
+
+
 def bus(name):
     return " ".join(f"{name}{cell}" for cell in range(CELLS))
 
@@ -84,7 +100,7 @@ def whole_circuit(env, codes, release, vectors, name, tmax):
     vgref = bias_point(env)
     # hold nodes at VGREF, and every driver's state as after reset with code 0, so that
     # no cell starts with its drain floating at VDD
-    holds = [f"v(xtop.xarr.xc{cell}.g)={vgref:.6f}" for cell in range(CELLS)]
+    holds = [f"v(xtop.xarr.{array_net(env, cell, 'g')})={vgref:.6f}" for cell in range(CELLS)]
     for cell in range(CELLS):
         off = int(cell == CELLS - 1)
         inner = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1,
@@ -95,12 +111,16 @@ def whole_circuit(env, codes, release, vectors, name, tmax):
     release_time = edge_time(release - 1) + THERM_OFFSET
     stop = edge_time(len(codes) - 1) + PERIOD
     probes = " ".join(vectors)
+    # without the compiled sequencer ngspice only warns and runs on with no logic
+    vvp = ROOT / "build" / "seq" / "steer_seq.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"missing {vvp}: run make seq first")
     cosim = (ROOT / "bench" / "steer_seq_cosim.spice").read_text()
     (env.folder / "steer_seq_cosim.spice").write_text(cosim.replace("$ROOT", str(ROOT)))
     ngspice(env, f"""{name} whole circuit
 .include {env.header}
 .include {env.netlist}
-.include {ROOT}/spice/steer_array.spice
+{array_include(env)}
 .include {ROOT}/spice/steer_top.spice
 .include steer_seq_cosim.spice
 

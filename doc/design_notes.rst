@@ -308,3 +308,70 @@ the step at 2.25 ns and not from the calibration. The measured bit is now held
 for two cycles at a time and read on the second, and the raw currents are read
 on the second cycle of each ramp step in the same way. The settling of the
 step stays in the INL of the uniform stream and in the function rows.
+
+The drawn array
+---------------
+
+The entries below come from the drawn array: ``make layout pex`` draws it
+with ``layout/steer_array.py``, extracts it in Magic (capacitance only) and
+merges its parallel fingers with ``layout/merge_fingers.py``; the benches run
+on that netlist through ``signoff sim`` with the array listed as drawn. Each
+figure names its bench and corner.
+
+Dummy fingers loaded the nets they ended
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing ended the cascode, the calibration switch, both sampling
+switches and the steering pair with a dummy finger on the same diffusion,
+its gate and outer strip tied to the end strip. LVS drops such a shorted
+device, but the extraction keeps it: each one put its gate and junction
+capacitance and its leakage on CAL, B, G, MID or S. CAL carried 678 fF
+(array_cap bench, tt) against 143 fF on the schematic, droop at ff_hot read
+0.0085 % against 0.0006 %, and the merged netlist held 225 groups of shorted
+dummies beside its 340 devices. The dummies are now poly lines beyond the end
+of each diffusion, 0.08 um from it and tied to the end strip through li, so
+that they make no transistor; the main source rows keep whole dummy fingers
+with gate, drain and source on VDD, which load only the supply. The merged
+netlist now holds 343 devices, CAL 344 to 366 fF at the three corners
+(array_cap), and droop at ff_hot reads 0.0003 % (droop bench, extracted).
+
+The benches ran without the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a checkout where ``make seq`` had not run, the settle bench on the
+extracted array found the output still moving at the end of its record: the
+compiled sequencer was missing, ngspice only warned that d_cosim had no inputs
+and outputs, and every cell stayed on OUTN. ``bench/whole.py`` now stops when
+the compiled sequencer is missing.
+
+The output capacitance depended on leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array_cap bench first steered every cell to OUTN with its sources off, so
+that OUTN saw the on switches. At ff_hot it read 323 fF on OUTN against
+125 fF on OUTP: with no current, the on switch conducts more or less by
+corner, and OUTN saw more or less of B through it. Both steering switches
+of every cell are now off, so the figure is the off switches' drains and the
+wiring on both outputs: 125 to 132 fF against the plan's 400 fF (array_cap,
+ff_hot to ss_cold).
+
+The loop bench saw CAL without the array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calloop bench held one cell and the bias, so CAL carried neither the
+other cells' calibration switches nor its wiring. It now adds the array with
+every cell idle (sources off, switches open) on CAL, VBC and VGREF, which is
+one off calibration switch more than the 16 other cells. At tt the phase
+margin reads 70.0 deg on the schematic and 71.4 deg extracted, and the step's
+time constant grows from 5.6 to 6.5 ns (calloop bench).
+
+The start-up bench ran over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench rotated all 17 cells through five refreshes from each
+rail: 330 to 360 s of CPU on the schematic and about 720 s extracted at tt,
+against a budget of 3 minutes. Cell 0 now calibrates once a refresh and the
+spare holds CAL between its slots, joining and leaving with the same
+handovers and pre-sets as in the rotation, while the other cells stay in
+service from the same rail. At tt the row reads 2 refreshes as before, in 89 s
+(schematic) and 102 s (extracted) of CPU.

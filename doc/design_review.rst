@@ -91,8 +91,10 @@ First review
      - The start-up bench covered too few windows, and a measure that finds no
        event kept its old value.
      - medium
-     - The start-up bench runs six refreshes from each rail. Every command
-       bench exits non-zero when a measure finds no event.
+     - The start-up bench runs five refreshes from each rail, enough to tell
+       a start within four refreshes from a slower one, with cell 0
+       calibrating once a refresh and the spare holding CAL in between.
+       Every command bench exits non-zero when a measure finds no event.
      - cal_startup (startup bench)
 
 Second review

@@ -25,12 +25,4 @@ xc14 VDD VSS VBP VBC VGREF CAL OUTP OUTN DP14 DN14 CALEN14 SAMP14 steer_cell
 xc15 VDD VSS VBP VBC VGREF CAL OUTP OUTN DP15 DN15 CALEN15 SAMP15 steer_cell
 xc16 VDD VSS VBP VBC VGREF CAL OUTP OUTN DP16 DN16 CALEN16 SAMP16 steer_cell
 
-* estimated wire loads until the array is drawn
-* 17 cell pitches of about 30 um of metal2 at 0.2 fF/um, both output lines and CAL
-cwp OUTP VSS 100f
-cwn OUTN VSS 100f
-cwc CAL VSS 100f
-cwb VBP VDD 100f
-cwv VBC VDD 100f
-cwg VGREF VDD 100f
 .ends

@@ -119,4 +119,14 @@ cwck CLKD VSS 100f
 * array to load and pads, about 200 um of metal3
 cwop OUTP VSS 40f
 cwon OUTN VSS 40f
+* the array's own wires, estimated before it was drawn (17 cell pitches of about 30 um
+* of metal2 at 0.2 fF/um); the schematic of steer_array holds none, so that it matches
+* the layout. Its extraction gives more on CAL (213 fF of wiring) and OUTP and OUTN
+* (84 fF each), and the benches do not yet run on it
+cwap OUTP VSS 100f
+cwan OUTN VSS 100f
+cwac CAL VSS 100f
+cwab IBIAS VDD 100f
+cwav VBC VDD 100f
+cwag VGREF VDD 100f
 .ends
