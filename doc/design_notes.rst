@@ -359,19 +359,65 @@ The loop bench saw CAL without the array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The calloop bench held one cell and the bias, so CAL carried neither the
-other cells' calibration switches nor its wiring. It now adds the array with
-every cell idle (sources off, switches open) on CAL, VBC and VGREF, which is
-one off calibration switch more than the 16 other cells. At tt the phase
-margin reads 70.0 deg on the schematic and 71.4 deg extracted, and the step's
-time constant grows from 5.6 to 6.5 ns (calloop bench).
+other cells' calibration switches nor its wiring. It now adds the array on
+CAL, VBC, VGREF and the outputs, every cell steering to OUTP with its
+sampling switch open, which is one off calibration switch more than the 16
+other cells. A first version turned the array's sources off and left its
+drains floating: at ff_hot the hold nodes drifted low, the trims pulled the
+drains towards VDD, and their calibration switches leaked into CAL, so the
+phase margin read 80 deg at a crossover of 12 MHz against 69 deg and 20 MHz
+without the array. With the array in service the bench reads 70.1, 73.8, 70.3
+and 69.2 deg at tt, ss_cold, ff_hot and ss_hot (schematic), and 71.5 deg at
+tt on the extraction, where the step's time constant grows from 5.6 to
+6.5 ns. The planted fault sampling_switch_phase still reads 57.0 deg at
+ff_hot.
 
 The start-up bench ran over its CPU budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The start-up bench rotated all 17 cells through five refreshes from each
-rail: 330 to 360 s of CPU on the schematic and about 720 s extracted at tt,
+rail: 330 to 360 s of CPU on the schematic and about 720 s on the first
+drawing's extraction at tt,
 against a budget of 3 minutes. Cell 0 now calibrates once a refresh and the
 spare holds CAL between its slots, joining and leaving with the same
 handovers and pre-sets as in the rotation, while the other cells stay in
-service from the same rail. At tt the row reads 2 refreshes as before, in 89 s
-(schematic) and 102 s (extracted) of CPU.
+service from the same rail. The row reads 2 refreshes at tt, ss_cold, ff_hot
+and ss_hot as before, in 96 to 99 s of CPU a run (schematic, four runs side
+by side), and 2 refreshes at tt in 102 s on the extraction.
+
+The extracted CAL weakened both pre-sets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dac bench on the extraction (two mismatch samples a corner) read
+cal_error 0.086 to 0.098 %, 0.059 to 0.067 % and 0.167 to 0.176 %, and inl
+0.011 to 0.013, 0.038 and 0.012 to 0.013 LSB at tt, ss_cold and ff_hot. The
+same bench on the schematic at tt read cal_error 0.041 to 0.069 % and inl
+0.0044 to 0.0050 LSB. The change of G over the last two cycles of the window
+(``window_drift_pct``) grew from 0.013 to 0.016 % (schematic, tt) to 0.11 to
+0.12 % (tt), 0.10 to 0.12 % (ss_cold) and 0.30 to 0.31 % (ff_hot), and the dip
+of VGCAL from 3.3 to 3.7 mV (schematic, tt) to 15 mV (ss_cold) and 26 mV
+(ff_hot). CAL carries 356 fF in the extraction (array_cap, tt), 213 fF of it
+wiring, against about 240 fF on the schematic with its estimated wire; with
+the drain of the cell that joins it, about 0.65 pF moves 0.3 V (ss_cold) to
+0.55 V (ff_hot) at each pre-set. At ff_hot the pre-set to VGCAL takes about
+360 fC from its 14.4 pF, and the replica restores it with a time constant of
+about 15 to 20 ns, so CAL meets G 31 to 32 mV from the calibration level and the
+window ends before G settles. At ss_cold CAL was still rising at the make,
+about 50 mV below the level that it reached one cycle later.
+
+Attempt 1 was the dummies above. Attempt 2 added about 20 pF of pfet gate
+capacitance to VGCAL and 16 pF of nfet gate capacitance to VSERV, both in
+inversion at every corner, and widened the PRESET switch to w=32: at ff_hot
+the VGCAL dip fell to 17 to 18 mV and cal_error to 0.145 to 0.159 %, but inl
+at ss_cold stayed at 0.036 to 0.037 LSB, every inner code 0.02 to 0.04 LSB
+below the line through codes 0 and 16, so its main cause is not the pre-set
+to VSERV. On the schematic, the clean-clone CI run of that change read
+cal_error 0.099 to 0.114 % at ff_hot (0.093 to 0.130 % before it), but inl at
+ss_cold 0.0182 to 0.0206 LSB, one sample over its limit where the same three
+samples had read 0.019 to 0.020 LSB, so the change was taken out again. The
+benches of ``signoff/steer.toml`` therefore still run the array's schematic,
+with the estimated wire loads in steer_top and the bias as it was, and the
+extracted array stays listed in ``signoff/pending`` with these figures. The
+next attempts are a CAL line with less capacitance (it runs beside VGREF,
+MID and the B straps) and a pre-set that does not draw its charge from the
+replica, after the cause at ss_cold is found.

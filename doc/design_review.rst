@@ -212,7 +212,13 @@ the schematic again.
      - The whole-circuit benches give a TMAX of 100 ps and the array benches
        1 ns, each compared once with the step as it was. ``signoff run`` has
        12 workers, so the nine dac runs share the cores in one wave. Each
-       bench's CPU time is kept against its budget in the README.
+       bench's CPU time is kept against its budget in the README. One dac run
+       on the extracted array took 37 to 38 minutes of CPU at tt (two
+       mismatch samples, with four to ten other runs on the 8 cores) against
+       its budget of 25, and the same bench on the schematic 34 to 35 minutes
+       beside it; the settle bench took 103 and 104 s on the extraction and
+       the schematic alone on the machine, so the extraction costs little and
+       the dac bench itself is over its budget when the cores are shared.
      - the README's bench table, from the CI run
    * - RV-6
      - The table above said the stream holds 16 samples of every code.

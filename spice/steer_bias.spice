@@ -42,7 +42,6 @@ xsv2 VSERV VBC X7 VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=48 ad=160 as=160 
 xsv3 XD VSS VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=2.6 as=3.5 pd=19 ps=25 $ one and a half steering switches
 xsvr XD VSS VSS sky130_fd_pr__res_high_po_5p73 l=18 $ 1.06 kohm puts the replica's drain at the output's mid-scale level, which moves B by 30 mV over the range
 xdecs VSERV VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF holds VSERV while CAL moves to it
-xdecsm VSERV VSS VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=2 nf=96 ad=140 as=140 pd=1100 ps=1100 $ about 16 pF more in inversion at every corner (VSERV 0.7 to 0.93 V): the extracted CAL and a cell's drain, 0.65 pF, move 0.3 to 0.55 V at the pre-set
 
 * replica of a cell under calibration at four times the current, with its calibration
 * switch, gives the level of CAL under calibration (VGCAL)
@@ -54,15 +53,14 @@ xqsn VGCAL VDD QB VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.
 xqk1 VGCAL VBNC X8 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=29 as=29 pd=184 ps=184 $ four copies of xsk1
 xqk2 X8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=29 as=29 pd=184 ps=184 $ four copies of xsk2
 xdecq VGCAL VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85 $ 14.4 pF takes the charge of CAL when it moves from the service to the calibration level
-xdecqm VDD VGCAL VDD VDD sky130_fd_pr__pfet_01v8 w=1200 l=2 nf=120 ad=170 as=170 pd=1400 ps=1400 $ about 20 pF more in inversion (VDD - VGCAL 0.7 to 1 V); l=2 keeps the channel's own time constant near 1 ns
 
 * preset switches
-xpsp CAL PRESETB VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34 ps=51 $ wide, both halves are weak near 0.9 V at ss_cold, and the extracted CAL with a cell's drain is 0.65 pF
-xpsn CAL PRESET VSERV VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34 ps=51 $ as xpsp
-xipp PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ drives the gate of xpsp
-xipn PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ as xipp
-xpcp CAL PRECALB VGCAL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ wide, both halves are weak near 0.9 V at ss_cold
-xpcn CAL PRECAL VGCAL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpcp
-xicp PRECALB PRECAL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ drives the gate of xpcp
-xicn PRECALB PRECAL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ as xicp
+xpsp CAL PRESETB VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ wide, both halves are weak near 0.8 V at ss_cold
+xpsn CAL PRESET VSERV VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
+xipp PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ drives one switch gate
+xipn PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ as xipp
+xpcp CAL PRECALB VGCAL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
+xpcn CAL PRECAL VGCAL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
+xicp PRECALB PRECAL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ as xipp
+xicn PRECALB PRECAL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ as xipp
 .ends
