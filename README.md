@@ -81,32 +81,46 @@ fault hold_plate_open, which LVS catches.
 
 ## Results
 
-Every figure below comes from a schematic run (transistors with estimated wire
-loads); nothing is drawn or extracted yet. Rows with mismatch give the worst of
-three fixed-seed samples.
+Every figure below comes from a schematic run: transistors, with the array's
+wire loads estimated in steer_top. The drawn array's extraction is not yet in
+these benches (next section). Rows with mismatch give the worst of three
+fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| cal_error | at most 0.2 % | 0.074 % | 0.047 % | 0.130 % | |
+| cal_error | at most 0.2 % | 0.074 % | 0.045 % | 0.130 % | |
 | raw_error (printed, stretch) | none | 0.66 % | 0.81 % | 0.57 % | |
-| droop | at most 0.1 % | | | 0.0003 % | |
+| droop | at most 0.1 % | | | 0.0002 % | |
 | settle (worst of -40 C and 85 C) | at most 2.0 ns | 1.50 ns | 1.79 ns | 1.18 ns | 1.79 ns |
-| inl | at most 0.02 LSB | 0.0059 LSB | 0.0198 LSB | 0.0079 LSB | |
-| function_tt, function | at most 0.5 LSB | 0.033 LSB | 0.056 LSB | 0.028 LSB | |
-| power | at most 10 mW | 6.32 mW (sequencer not counted) | | | |
-| cal_loop_stability | at least 60 deg | 69.0 deg | 72.8 deg | 69.2 deg | 68.4 deg |
+| inl | at most 0.02 LSB | 0.0059 LSB | 0.0199 LSB | 0.0078 LSB | |
+| function_tt, function | at most 0.5 LSB | 0.033 LSB | 0.058 LSB | 0.028 LSB | |
+| power | at most 10 mW | 6.31 mW (sequencer not counted) | | | |
+| cal_loop_stability | at least 60 deg | 70.0 deg | 73.8 deg | 70.3 deg | 69.2 deg |
 | cal_startup | at most 4 refreshes | 2 | 2 | 2 | 2 |
 | cal_headroom (own row) | at least 0 mV | 134 mV | 124 mV | 53 mV | |
 | saturation_headroom (own row) | at least 50 mV | 71 mV | 62 mV | 60 mV | 82 mV |
 | hold_before_preset (own row) | at least 1 edge | 1 edge | | | |
+| output_capacitance (steer_array.toml, drawn array) | at most 400 fF | 128 fF | 132 fF | 125 fF | |
 | sndr, sfdr, sndr_stretch, model_agreement | | not built | | | |
 | sequencer rows | | not built | | | |
 
-All figures are from CI run C: `bash .ci/run` on a clean clone of commit
-dd0d327 with an empty HOME, on this machine's 8 cores, whose `signoff run`
-ended in SIGNOFF OPEN after 33 minutes (1978 s for the tests) and 254 minutes
-of CPU. The start-up row takes both rails at each corner, and the settle row
-the worse of -40 C and 85 C.
+All figures are from CI run D: `bash .ci/run` on a clean clone of commit
+7c1b184 with an empty HOME, on this machine's 8 cores. `signoff run` ended in
+SIGNOFF PASS for `signoff/steer_array.toml` and SIGNOFF OPEN for
+`signoff/steer.toml`, after 52 minutes in all (3104 s for the tests); the
+benches' own CPU time adds up to 369 minutes. The start-up row takes both
+rails at each corner, and the settle row the worse of -40 C and 85 C. The
+run before it, of commit 5a38a91 with stronger pre-sets in the bias, ended in
+SIGNOFF FAIL with inl 0.0206 LSB at ss_cold (design notes).
+
+![levels and INL at ss_cold](doc/dac_levels.png) ![cell errors at ss_cold](doc/cell_errors.png)
+
+Levels, INL and cell errors before and after calibration of the worst INL
+sample of CI run D (ss_cold, sample 3, schematic), drawn by
+`python3 -m model.plots` from the bench's `levels.txt` and `cell_errors.txt`
+(`make dac` draws the same at tt). Every inner code but 15 lies below the line
+through codes 0 and 16, which the cell errors (at most 0.04 % after
+calibration) do not explain; the cause is not found yet (design notes).
 
 The dac bench prints beside its rows the G step when SAMP closes
 (`g_step_mv`), CAL against its calibration level before SAMP closes
@@ -122,6 +136,35 @@ reached: cal_error at most 0.1 % (ff_hot reads 0.093 to 0.130 %), INL at most
 0.01 LSB (ss_cold reads 0.019 to 0.020 LSB), and settling within 1.6 ns (ss at
 85 C reads 1.79 ns, of which the output's own RC with the bench's 1 pF takes
 about 1.3 ns and the driver 0.35 ns). The design notes give the causes.
+
+### On the drawn array
+
+The benches were also run once, outside CI, on the extraction of the drawn
+array (`make pex`), through `signoff sim` on a copy of `signoff/steer.toml`
+that lists steer_array as drawn (its layout and `build/pex/steer_array.spice`
+as extracted) and adds it to the cells of the dac, settle, power, droop,
+startup and calloop benches. The copy is not committed. The dac bench used two
+mismatch samples a corner, the others none.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| cal_error | at most 0.2 % | 0.086 to 0.098 % | 0.059 to 0.067 % | 0.167 to 0.176 % | |
+| inl | at most 0.02 LSB | 0.011 to 0.013 LSB | 0.038 LSB (missed) | 0.012 to 0.013 LSB | |
+| function_tt, function | at most 0.5 LSB | 0.050 LSB | 0.079 LSB | 0.046 LSB | |
+| settle (worst of -40 C and 85 C) | at most 2.0 ns | 1.56 ns | 1.87 ns | 1.23 ns | 1.87 ns |
+| droop | at most 0.1 % | | | 0.0003 % | |
+| power | at most 10 mW | 6.32 mW | | | |
+| cal_loop_stability | at least 60 deg | 71.5 deg | | | |
+| cal_startup | at most 4 refreshes | 2 | | | |
+
+The window does not settle on the extraction: the change of G over its last
+two cycles is 0.10 to 0.31 % of the unit current against 0.013 to 0.016 % on
+the schematic at tt, because CAL carries 356 fF instead of about 240 fF and
+both pre-sets of CAL fall short (design notes, "The extracted CAL weakened
+both pre-sets"). INL at ss_cold misses its limit, so the extraction does not
+join `signoff/steer.toml` yet and stays listed in `signoff/pending`. One dac
+run on it took 37 to 38 minutes of CPU at tt against 34 to 35 minutes for the
+schematic beside it.
 
 The rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which `signoff run` prints.
@@ -145,19 +188,24 @@ pending list holds rows, the run ends in SIGNOFF OPEN.
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run | Budget |
 |---|---|---|---|---|---|---|
-| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, then a margin run of one cell and the bias | 1.23 us (491 cycles) | 9 (3 samples at 3 corners) | 21.6 to 24.5 min | 25 min |
-| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.4 to 2.5 min | 3 min |
-| power | power_mw | Whole circuit | 260 ns | 1 | 6.1 min | 8 min |
-| droop | droop_pct | Array and bias | 0.76 us | 1 | 33 s | 1 min |
-| calloop | phase_margin_deg, crossover_mhz | One cell under calibration and the bias, loop gain and step | ac and 0.3 us | 4 | 2 to 3 s | 1 min |
-| startup | refreshes | Array and bias, from each rail | 2 x 4.1 us | 4 | 5.5 to 6.0 min | 3 min |
-| headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 1 to 2 s | |
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, then a margin run of one cell and the bias | 1.23 us (491 cycles) | 9 (3 samples at 3 corners) | 33.6 to 38.6 min | 25 min |
+| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 2.3 to 3.5 min | 3 min |
+| power | power_mw | Whole circuit | 211 ns (80 cycles) | 1 | 7.4 min | 8 min |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 61 s | 1 min |
+| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 46 to 54 s | 1 min |
+| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 100 to 107 s | 3 min |
+| headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 3 s | |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s | |
+| array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run C. The start-up bench runs over
-its budget of 3 minutes: it simulates six refreshes from each rail, so that a
-slow start is seen. The nine dac runs start together with the shorter ones on
-12 workers (`make signoff JOBS=12`), so that they share the cores in one wave.
+CPU times are the `cpu_s` figures of CI run D, with 12 workers on the 8
+cores. The dac bench runs over its budget of 25 minutes, and settle's runs at
+ff_hot and droop's run just over theirs. The same dac bench took 21.6 to 24.5
+minutes in CI run C (commit dd0d327) with the same circuit and stream; the
+cause of the difference was not found. The bench needs a shorter run before
+the extraction joins it. The nine dac runs start together with the shorter ones
+on 12 workers (`make signoff JOBS=12`), so that they share the cores in one
+wave.
 
 The whole-circuit benches give ngspice a largest step (TMAX) of 100 ps, the
 array benches 1 ns. Each was compared once with the step before (20 ps, and
@@ -166,7 +214,8 @@ mismatch read cal_error 0.0642 % against 0.0636 %, INL 0.00536 against 0.00527
 LSB and the worst sample 0.0307 against 0.0309 LSB, in 1521 s against 1230 s
 of CPU; settle read 1.385 and 1.491 ns against 1.380 and 1.495 ns; power
 6.317 against 6.318 mW, with no gain in CPU time (346 s with 20 ps on a quiet
-machine, 367 s with 100 ps in CI run C).
+machine, 367 s with 100 ps in CI run C). The power bench then ran 100 cycles;
+with 80 it read 6.319 against 6.326 mW on the extraction at tt.
 
 The whole-circuit benches run the sequencer's RTL in Icarus through d_cosim,
 with bridge edges of 100 ps and a clock-to-output of 250 ps, and buffer its
