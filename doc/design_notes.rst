@@ -366,11 +366,12 @@ other cells. A first version turned the array's sources off and left its
 drains floating: at ff_hot the hold nodes drifted low, the trims pulled the
 drains towards VDD, and their calibration switches leaked into CAL, so the
 phase margin read 80 deg at a crossover of 12 MHz against 69 deg and 20 MHz
-without the array. With the array in service the bench reads 70.1, 73.8, 70.3
-and 69.2 deg at tt, ss_cold, ff_hot and ss_hot (schematic), and 71.5 deg at
-tt on the extraction, where the step's time constant grows from 5.6 to
+without the array. With the array in service the bench reads 70.0, 73.8, 70.3
+and 69.2 deg at tt, ss_cold, ff_hot and ss_hot (schematic, CI run D in the
+README), and 71.5 deg at tt on the extraction (with the stronger pre-sets of
+attempt 2 below in the bias), where the step's time constant grows from 5.6 to
 6.5 ns. The planted fault sampling_switch_phase still reads 57.0 deg at
-ff_hot.
+ff_hot (schematic, with the same bias), and CI run D catches it.
 
 The start-up bench ran over its CPU budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -382,8 +383,8 @@ against a budget of 3 minutes. Cell 0 now calibrates once a refresh and the
 spare holds CAL between its slots, joining and leaving with the same
 handovers and pre-sets as in the rotation, while the other cells stay in
 service from the same rail. The row reads 2 refreshes at tt, ss_cold, ff_hot
-and ss_hot as before, in 96 to 99 s of CPU a run (schematic, four runs side
-by side), and 2 refreshes at tt in 102 s on the extraction.
+and ss_hot as before, in 100 to 107 s of CPU a run (schematic, CI run D), and
+2 refreshes at tt in 102 s on the extraction.
 
 The extracted CAL weakened both pre-sets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
