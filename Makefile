@@ -6,7 +6,7 @@ ARRAY_CONFIG = signoff/steer_array.toml
 JOBS ?= 12
 DAC_RUN = build/signoff/steer.sim.dac/spec/dac/tt
 
-all: seq streams pex
+all: seq streams
 
 seq: build/seq/steer_seq.vvp
 
@@ -32,9 +32,6 @@ pex: build/pex/steer_array.spice
 build/pex/steer_array.spice: build/steer_array.gds spice/steer_array.spice layout/merge_fingers.py
 	signoff extract $(ARRAY_CONFIG) -D pex= steer_array
 	$(PYTHON) layout/merge_fingers.py build/extracted/steer_array.spice --out $@
-
-layout-check: pex
-	signoff run $(ARRAY_CONFIG) | tee build/steer_array.log
 
 # a picture of the array for the documents
 picture: doc/layout.png
@@ -64,7 +61,8 @@ crossed: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# the array's own configuration signs off its drawing and extraction first
+signoff: all pex
 	signoff run $(ARRAY_CONFIG) -j 2 | tee build/signoff_array.log
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
 	@tail -n 1 build/signoff_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
@@ -75,4 +73,4 @@ test: unit signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps seq streams gmid layout pex layout-check picture dac crossed unit signoff test clean
+.PHONY: all deps seq streams gmid layout pex picture dac crossed unit signoff test clean

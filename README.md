@@ -177,7 +177,7 @@ the sky130A kit under `$PDK_ROOT`; gdstk draws the array (`requirements.txt`). O
 off. On a fresh machine:
 
 ```
-make dac        # installs the Python packages, builds the array, runs the dac bench at tt and plots its levels and cell errors in build/
+make dac        # installs the Python packages, runs the dac bench at tt and plots its levels and cell errors in build/
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
