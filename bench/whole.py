@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import resource
@@ -69,10 +70,15 @@ echo "vgref $&vg"
     raise SystemExit("bias run printed no VGREF")
 
 
+@functools.lru_cache(maxsize=None)
+def _holds_array(netlist):
+    text = Path(netlist).read_text()
+    return re.search(r"^\s*\.subckt\s+steer_array\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def array_drawn(env):
     """Whether the configured cells hold the extracted array, whose inner nets are flat."""
-    text = Path(env.netlist).read_text()
-    return re.search(r"^\s*\.subckt\s+steer_array\b", text, re.IGNORECASE | re.MULTILINE) is not None
+    return _holds_array(env.netlist)
 
 
 def array_net(env, cell, net):

@@ -422,3 +422,77 @@ extracted array stays listed in ``signoff/pending`` with these figures. The
 next attempts are a CAL line with less capacitance (it runs beside VGREF,
 MID and the B straps) and a pre-set that does not draw its charge from the
 replica, after the cause at ss_cold is found.
+
+INL at ss_cold came from the settling tail and the stream
+---------------------------------------------------------
+
+The settled samples of the dac bench's uniform stream were fitted, sample by
+sample, with a level for each code and a term in the step from the previous
+code (waves of the extracted dac runs above at ss_cold, and of a short run of
+the whole circuit on a random stream of 200 codes at ss_cold, outside CI).
+The step's own tail at the sample instant was 0.34 to 0.55 % of the step per
+code on the extraction and 0.29 to 0.35 % on the schematic. In a stream that
+leaves each code's predecessors unbalanced, that tail lands in the levels:
+the bench's stream (seed 1, 8 samples a code) follows code 0 with codes 2.75
+above mid-scale on average, code 16 with 2.38 above and code 10 with 3.5
+below, so code 10 sits about 6 times the tail per code below the line
+through codes 0 and 16. That alone gives 0.033 LSB on the extraction and 0.018
+to 0.021 LSB on the schematic, which is the INL that the dac bench read at
+ss_cold on both (0.036 to 0.038 and 0.018 to 0.020 LSB); the cell errors after
+calibration (at most 0.07 % there), summed over the codes, give under 0.002 LSB. The inner codes lay
+below the line because both end codes are followed on average from the middle
+in this stream.
+
+The tail is slower than the output's own RC of 200 ohm and about 1.2 pF. In
+service B follows the output through the steering switch's finite output
+resistance (27 mV for 0.39 V of output at ss_cold, extraction), so B's
+capacitance loads the output through that ratio, and B itself settles through
+the switch's gm. Most of B's capacitance was the cascode's drain and overlap
+(w=480 l=2). The cascode is now w=240 l=1: the same W/L, so the same vdsat and
+room, with half the drain and overlap capacitance, and the bias replicas of
+the cascode (xref2, xmn2, xvnc2, xrc, xsv2, xqc) follow it at the same density.
+On the schematic at ss_cold (a random stream of 60 codes with the sequencer in
+reset, outside CI) the tail fell from 0.19 to 0.12 % per code, and a second
+tail of the code two cycles back vanished; the drawn B strap's wiring fell
+from 95 to 59 fF and S's from 262 to 124 fF. The cost is the impedance at B:
+2.6 to 5.4 Mohm in service and 1.2 to 4.5 Mohm under calibration (cellop,
+schematic, tt, ss_cold, ff_hot, ss_hot), against 4 to 9 and 1.6 to 8.5 Mohm
+before; the current shift between calibration and service stays common to
+every cell (0.02 to 0.26 %). The narrower cascode also moved the pole at S up:
+the loop's phase margin rose from 69 to 74 deg to 78 to 81 deg (calloop,
+extraction). A steering switch of l=0.6 was tried as well and lengthened the
+tail (0.25 % per code), because its gate and B capacitance grew more than its
+output resistance helped.
+
+steer_top still held the array's estimated wire loads from before it was
+drawn (100 fF on each of OUTP, OUTN, CAL, IBIAS, VBC and VGREF), so the runs
+on the extraction above counted the array's wiring twice. They are gone now
+that every bench runs on the extraction; the estimates of the clock spine and
+of the lines from the array to the load stay.
+
+The handover cycle carried the largest sample errors
+----------------------------------------------------
+
+In the same fits, the samples of the cycle in which the next cell's CALEN
+closes, while that cell still steers, erred by up to 0.06 LSB at ss_cold
+(extraction), with a sign that follows the cell's side. PRESET had moved CAL
+only to 50 to 75 mV below VSERV when it let go, because its buffer, inverter
+and switch took about 0.7 ns to start and its switch was weak near 0.9 V, so
+the joining cell charged CAL from its output through its calibration switch
+for the rest of the cycle. PRESET's gate is now driven by a buf_4 and an
+inverter of twice the width, and its switch is w=32: CAL reaches VSERV within
+about 20 mV as the cell joins, and the rms error of that cycle's samples fell
+from 0.046 to 0.032 LSB (short random-stream run, extraction, ss_cold).
+Holding PRESET on over cycle 15 as well, until the break, brought CAL within
+a few mV but ties the joining cell to VSERV while it steers, which moved the
+samples at tt before (above); it gained 0.003 LSB rms here and was not kept.
+Doubling the VSERV replica's current gained 0.003 LSB rms and was not kept.
+
+Attempt 3, with the narrower cascode, the faster PRESET and the double-counted
+wires gone, joined the extraction to every bench. The dac bench on it
+(``signoff sim`` outside CI, two mismatch samples a corner) read cal_error
+0.038 to 0.040, 0.036 to 0.038 and 0.048 to 0.050 %, and INL 0.0047 to
+0.0056, 0.0153 to 0.0157 and 0.0082 to 0.0096 LSB at tt, ss_cold and ff_hot;
+the change of G over the window's last two cycles fell to 0.07 to 0.24 %.
+INL at ss_cold keeps 0.012 to 0.013 LSB of the stream's imbalance over the
+shorter tail, so the aim of 0.01 LSB there is not reached.

@@ -160,14 +160,16 @@ the schematic again.
        impedance at B was about 0.6 Mohm, and B moved by -0.16 to -0.59 V
        between calibration and service.
      - high
-     - Trim w=24 l=2, main source w=240 l=2, cascode w=480 l=2, and a VBC
-       diode that sets VDD - S 56 to 84 mV above the trim's vdsat. The trim
-       keeps at least 56 mV and the cascode 60 mV at every corner tried. The
-       impedance at B is 4 to 9 Mohm in service and 1.6 to 8.5 Mohm under
-       calibration, short of the 10 Mohm aimed at, because a wider cascode
-       slowed the settling of B (design notes). The current shift between
-       calibration and service, hold step included, is -0.01 to 0.33 % of the
-       unit current and common to every cell.
+     - Trim w=24 l=2, main source w=240 l=2, cascode w=240 l=1 (first
+       w=480 l=2, the same W/L), and a VBC diode that sets VDD - S above the
+       trim's vdsat. The trim keeps at least 75 mV and the cascode 56 mV at
+       tt, ss_cold, ff_hot and ss_hot. The impedance at B is 2.6 to 5.4 Mohm
+       in service and 1.2 to 4.5 Mohm under calibration (cellop, schematic),
+       short of the 10 Mohm aimed at: a wider or longer cascode puts more
+       capacitance on B, which slowed the output's settling and cost INL at
+       ss_cold (design notes). The current shift between calibration and
+       service, hold step included, is 0.02 to 0.26 % of the unit current and
+       common to every cell.
      - row saturation_headroom (headroom bench, at least 50 mV at tt,
        ss_cold, ff_hot and ss_hot); the cellop deck prints the impedance at B
        and the shift at each corner; the crossed corners in the design notes
@@ -213,12 +215,10 @@ the schematic again.
        1 ns, each compared once with the step as it was. ``signoff run`` has
        12 workers, so the nine dac runs share the cores in one wave. Each
        bench's CPU time is kept against its budget in the README. One dac run
-       on the extracted array took 37 to 38 minutes of CPU at tt (two
-       mismatch samples, with four to ten other runs on the 8 cores) against
-       its budget of 25, and the same bench on the schematic 34 to 35 minutes
-       beside it; the settle bench took 103 and 104 s on the extraction and
-       the schematic alone on the machine, so the extraction costs little and
-       the dac bench itself is over its budget when the cores are shared.
+       on the extracted array, which every bench now runs, took 31 to 35
+       minutes of CPU (six runs on the 8 cores, ``signoff sim``) against its
+       budget of 25; the settle bench took 105 to 151 s, within its 3
+       minutes. The dac bench stays over its budget.
      - the README's bench table, from the CI run
    * - RV-6
      - The table above said the stream holds 16 samples of every code.

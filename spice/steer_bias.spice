@@ -4,7 +4,7 @@
 
 * reference branch, IBIAS is the mirror gate line VBP
 xref1 X1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=11 as=11 pd=70 ps=70 $ 25 uA at the density of the cell's main source
-xref2 IBIAS VBC X1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=16 as=16 pd=104 ps=104 $ cascode at the density of the cell's cascode
+xref2 IBIAS VBC X1 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=8 as=8 pd=52 ps=52 $ cascode at the density of the cell's cascode
 xdecp IBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps clock coupling off VBP
 
 * cascode gate of the pmos side
@@ -13,14 +13,14 @@ xvbc2 VBC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=5.8 as=5.8 pd=35 
 
 * pmos mirror into the nmos reference
 xmn1 X2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=11 as=11 pd=70 ps=70 $ copy of xref1
-xmn2 VBN VBC X2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=16 as=16 pd=104 ps=104 $ copy of xref2
+xmn2 VBN VBC X2 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=8 as=8 pd=52 ps=52 $ copy of xref2
 xmn3 VBN VBNC X3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1/5 of the sink cascode
 xmn4 X3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1/5 of the sink, long for matching
 xdecn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds VBN when the sink's drain jumps
 
 * cascode gate of the nmos side
 xvnc1 X4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=11 as=11 pd=70 ps=70 $ copy of xref1
-xvnc2 VBNC VBC X4 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=16 as=16 pd=104 ps=104 $ copy of xref2
+xvnc2 VBNC VBC X4 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=8 as=8 pd=52 ps=52 $ copy of xref2
 xvnc3 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ narrow diode lifts VBNC one vdsat above the need of the sink, whose compliance then holds at ss_hot
 
 * reference sink on CAL
@@ -30,7 +30,7 @@ xsk2 X5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=46 
 * replica of a cell under calibration, gives VGREF
 xrm RS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=40 as=40 pd=260 ps=260 $ copy of the cell's main source
 xrt RS VGREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=4 as=4 pd=28 ps=28 $ copy of the trim
-xrc VGREF VBC RS VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=24 ad=80 as=80 pd=520 ps=520 $ copy of the cascode
+xrc VGREF VBC RS VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=40 as=40 pd=260 ps=260 $ copy of the cascode
 xrk1 VGREF VBNC X6 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=46 ps=46 $ copy of xsk1
 xrk2 X6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=46 ps=46 $ copy of xsk2
 xdecg VGREF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the clamps of 17 cells hang on VGREF
@@ -38,7 +38,7 @@ xdecg VGREF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the clamps of 17 
 * replica of an on steering switch at one and a half unit currents, gives the service
 * level of B; the main sources feed it so that it can source the charge of CAL quickly
 xsv1 X7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=80 as=80 pd=520 ps=520 $ two cell main sources, 188 uA
-xsv2 VSERV VBC X7 VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=48 ad=160 as=160 pd=1040 ps=1040 $ two cascodes
+xsv2 VSERV VBC X7 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=80 as=80 pd=520 ps=520 $ two cascodes
 xsv3 XD VSS VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=2.6 as=3.5 pd=19 ps=25 $ one and a half steering switches
 xsvr XD VSS VSS sky130_fd_pr__res_high_po_5p73 l=18 $ 1.06 kohm puts the replica's drain at the output's mid-scale level, which moves B by 30 mV over the range
 xdecs VSERV VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF holds VSERV while CAL moves to it
@@ -47,7 +47,7 @@ xdecs VSERV VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF holds VSERV while CA
 * switch, gives the level of CAL under calibration (VGCAL)
 xqm QS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=2 nf=96 ad=160 as=160 pd=1040 ps=1040 $ four cell main sources
 xqt QS QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=16 as=16 pd=112 ps=112 $ four trims
-xqc QB VBC QS VDD sky130_fd_pr__pfet_01v8_lvt w=1920 l=2 nf=96 ad=320 as=320 pd=2080 ps=2080 $ four cascodes
+xqc QB VBC QS VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=48 ad=160 as=160 pd=1040 ps=1040 $ four cascodes
 xqsp VGCAL VSS QB VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34 ps=51 $ four calibration switches, on
 xqsn VGCAL VDD QB VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34 ps=51 $ as xqsp
 xqk1 VGCAL VBNC X8 VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=29 as=29 pd=184 ps=184 $ four copies of xsk1
@@ -55,10 +55,10 @@ xqk2 X8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=29 as=29 pd=184 p
 xdecq VGCAL VDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85 $ 14.4 pF takes the charge of CAL when it moves from the service to the calibration level
 
 * preset switches
-xpsp CAL PRESETB VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ wide, both halves are weak near 0.8 V at ss_cold
-xpsn CAL PRESET VSERV VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
-xipp PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ drives one switch gate
-xipn PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ as xipp
+xpsp CAL PRESETB VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34 ps=51 $ wide, both halves are weak near 0.9 V at ss_cold, and CAL must reach VSERV within cycle 14
+xpsn CAL PRESET VSERV VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34 ps=51 $ as xpsp
+xipp PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.2 ps=14.4 $ drives the pmos gate of xpsp, 60 fF
+xipn PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ as xipp
 xpcp CAL PRECALB VGCAL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
 xpcn CAL PRECAL VGCAL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
 xicp PRECALB PRECAL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ as xipp

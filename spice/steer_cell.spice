@@ -5,7 +5,7 @@
 * sources and cascode
 xmain S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=40 as=40 pd=260 ps=260 $ 3/4 of the unit current, vdsat 0.13 to 0.16 V, long for its output resistance and matching
 xtrim S G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=4 as=4 pd=28 ps=28 $ 1/4 of the unit current, gm 180 to 240 uS; its Vsg less its vdsat sets the cascode's room in calibration at ff_hot
-xcasc B VBC S VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=24 ad=80 as=80 pd=520 ps=520 $ vdsat 0.18 V at ff_hot, long for the impedance at B; a wider one slows the settling of B when a cell switches
+xcasc B VBC S VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=40 as=40 pd=260 ps=260 $ the W/L of w=480 l=2, so vdsat 0.18 V at ff_hot, with half the drain and overlap capacitance on B, which loads the output through the on switch and lengthens its tail
 
 * steering pair
 xsp OUTP DP B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ wide for a low B in service, about 30 fF of gate for the driver

@@ -82,7 +82,8 @@ xbc15 CALEN15 VSS VSS VDD VDD CE15 sky130_fd_sc_hd__buf_1
 xba15 SAMP15 VSS VSS VDD VDD SA15 sky130_fd_sc_hd__buf_1
 xbc16 CALEN16 VSS VSS VDD VDD CE16 sky130_fd_sc_hd__buf_1
 xba16 SAMP16 VSS VSS VDD VDD SA16 sky130_fd_sc_hd__buf_1
-xbp PRESET VSS VSS VDD VDD PR sky130_fd_sc_hd__buf_1
+* PRESET drives 64 um of switch gate and an inverter, and must move CAL within one cycle
+xbp PRESET VSS VSS VDD VDD PR sky130_fd_sc_hd__buf_4
 xbq PRECAL VSS VSS VDD VDD PQ sky130_fd_sc_hd__buf_1
 
 * drivers
@@ -119,14 +120,4 @@ cwck CLKD VSS 100f
 * array to load and pads, about 200 um of metal3
 cwop OUTP VSS 40f
 cwon OUTN VSS 40f
-* the array's own wires, estimated before it was drawn (17 cell pitches of about 30 um
-* of metal2 at 0.2 fF/um); the schematic of steer_array holds none, so that it matches
-* the layout. Its extraction gives more on CAL (213 fF of wiring) and OUTP and OUTN
-* (84 fF each), and the benches do not yet run on it
-cwap OUTP VSS 100f
-cwan OUTN VSS 100f
-cwac CAL VSS 100f
-cwab IBIAS VDD 100f
-cwav VBC VDD 100f
-cwag VGREF VDD 100f
 .ends
