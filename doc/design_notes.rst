@@ -496,3 +496,17 @@ wires gone, joined the extraction to every bench. The dac bench on it
 the change of G over the window's last two cycles fell to 0.07 to 0.24 %.
 INL at ss_cold keeps 0.012 to 0.013 LSB of the stream's imbalance over the
 shorter tail, so the aim of 0.01 LSB there is not reached.
+
+The planted loop fault no longer fails its row
+----------------------------------------------
+
+The fault sampling_switch_phase patched the cell's schematic alone. Once every
+bench ran the extraction, the patched schematic no longer matched the drawn
+array, and CI run E (commit f08d7d3) ended in SIGNOFF FAIL on the fault while
+every row passed. The patch now moves the same gates in the layout script, and
+the fault draws and extracts the array again (``make pex``). With the
+narrower cascode, the loop with only the nmos halves of the sampling switches
+keeps 65.3 deg at ff_hot, 75.4 deg at ss_hot, 76.4 deg at tt and 81.3 deg at
+ss_cold (calloop on the patched copy's extraction, ``signoff sim``), so the
+row cal_loop_stability (at least 60 deg) does not catch it. It stays, listed
+in ``signoff/pending``.

@@ -85,19 +85,21 @@ Every bench of `signoff/steer.toml` that holds the array runs its extraction:
 the array drawn by `layout/steer_array.py`, extracted in Magic (capacitance
 only) with its parallel fingers merged (`make pex`). The bias, drivers, load
 and kit cells are schematics, with the wires from the array to the load and
-the clock spine estimated in steer_top. The figures below are from `signoff
-sim` runs of this circuit outside CI (the dac bench with two of the three
-fixed-seed mismatch samples a corner, the others as their rows set them); the
-rows of the CI run itself are printed by `signoff run`.
+the clock spine estimated in steer_top. The figures below are from CI run E:
+`bash .ci/run` on a clean clone of commit f08d7d3 with an empty HOME, on this
+machine's 8 cores (three fixed-seed mismatch samples a corner for the dac
+bench). Every row passed; the run ended in SIGNOFF FAIL only because the
+planted fault sampling_switch_phase could no longer run against the drawn
+array (below). The commit after it changes no circuit.
 
 | Row | Limit | Circuit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| cal_error | at most 0.2 % | extracted array | 0.038 to 0.040 % | 0.036 to 0.038 % | 0.048 to 0.050 % | |
-| raw_error (printed) | none | extracted array | 0.47 to 0.65 % | 0.57 to 0.81 % | 0.42 to 0.54 % | |
+| cal_error | at most 0.2 % | extracted array | 0.034 to 0.040 % | 0.034 to 0.038 % | 0.040 to 0.050 % | |
+| raw_error (printed) | none | extracted array | 0.47 to 0.65 % | 0.57 to 0.81 % | 0.42 to 0.55 % | |
 | droop | at most 0.1 % | extracted array | | | 0.0035 % | |
 | settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.50 ns | 1.78 ns | 1.19 ns | 1.78 ns |
-| inl | at most 0.02 LSB | extracted array | 0.0047 to 0.0056 LSB | 0.0153 to 0.0157 LSB | 0.0082 to 0.0096 LSB | |
-| function_tt, function | at most 0.5 LSB | extracted array | 0.033 LSB | 0.049 LSB | 0.031 LSB | |
+| inl | at most 0.02 LSB | extracted array | 0.0047 to 0.0056 LSB | 0.0144 to 0.0157 LSB | 0.0082 to 0.0096 LSB | |
+| function_tt, function | at most 0.5 LSB | extracted array | 0.038 LSB | 0.049 LSB | 0.034 LSB | |
 | power | at most 10 mW | extracted array | 6.32 mW (sequencer not counted) | | | |
 | cal_loop_stability | at least 60 deg | extracted array | 79.3 deg | 81.3 deg | 79.3 deg | 77.9 deg |
 | cal_startup | at most 4 refreshes | extracted array | 2 | 2 | 2 | 2 |
@@ -115,14 +117,14 @@ predecessors of its codes are not balanced; a narrower, shorter cascode with
 the same W/L took half of B's capacitance away (design notes, "INL at ss_cold
 came from the settling tail and the stream"). The on steering switch still
 leaves saturation at the top output level at ff_hot (`sat_margin_service_mv`
--16 to -20 mV); its cost is in the design review (RV-4). The impedance at B is
+-16 to -24 mV); its cost is in the design review (RV-4). The impedance at B is
 2.6 to 5.4 Mohm in service, short of the 10 Mohm aimed at (RV-1).
 
 ![levels and INL at ss_cold](doc/dac_levels.png) ![cell errors at ss_cold](doc/cell_errors.png)
 
 Levels, INL and the extracted array's cell errors before and after calibration
-of the worst INL sample above (ss_cold, sample 2, extracted array, `signoff
-sim` outside CI), drawn by `python3 -m model.plots` from the bench's
+of the worst INL sample above (ss_cold, sample 2, extracted array; the same
+figures as in CI run E, drawn from a `signoff sim` run of the same commit), drawn by `python3 -m model.plots` from the bench's
 `levels.txt` and `cell_errors.txt` (`make dac` draws the same at tt).
 
 The dac bench prints beside its rows the G step when SAMP closes
@@ -131,6 +133,14 @@ The dac bench prints beside its rows the G step when SAMP closes
 (`preset_dip_mv`), the change of G over the last two cycles of the window
 (`window_drift_pct`), the handover charge, and the saturation margins in
 service and under calibration.
+
+The planted fault sampling_switch_phase (the pmos halves of both sampling
+switches on SAMP instead of SAMPB) was written against the schematic alone;
+with the array drawn it patches the layout script too and draws and extracts
+the array again. It is no longer caught: with the narrower cascode the loop
+keeps 65.3 deg at ff_hot with the fault (79.3 deg without), above the row's
+60 deg (calloop, extraction, `signoff sim` of the patched copy). It stays, as a
+listed miss in `signoff/pending`.
 
 The rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which `signoff run` prints.
@@ -154,24 +164,22 @@ pending list holds rows, the run ends in SIGNOFF OPEN.
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run | Budget |
 |---|---|---|---|---|---|---|
-| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, then a margin run of one cell and the bias | 1.23 us (491 cycles) | 9 (3 samples at 3 corners) | 33.6 to 38.6 min | 25 min |
-| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 2.3 to 3.5 min | 3 min |
-| power | power_mw | Whole circuit | 211 ns (80 cycles) | 1 | 7.4 min | 8 min |
-| droop | droop_pct | Array and bias | 0.76 us | 1 | 61 s | 1 min |
-| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 46 to 54 s | 1 min |
-| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 100 to 107 s | 3 min |
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, then a margin run of one cell and the bias | 1.23 us (491 cycles) | 9 (3 samples at 3 corners) | 31.0 to 35.4 min | 25 min |
+| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.7 to 2.8 min | 3 min |
+| power | power_mw | Whole circuit | 211 ns (80 cycles) | 1 | 7.1 min | 8 min |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 77 s | 1 min |
+| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 52 to 65 s | 1 min |
+| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 95 to 117 s | 3 min |
 | headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 3 s | |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s | |
 | array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run D, with 12 workers on the 8
-cores. The dac bench runs over its budget of 25 minutes, and settle's runs at
-ff_hot and droop's run just over theirs. The same dac bench took 21.6 to 24.5
-minutes in CI run C (commit dd0d327) with the same circuit and stream; the
-cause of the difference was not found. The bench needs a shorter run before
-the extraction joins it. The nine dac runs start together with the shorter ones
-on 12 workers (`make signoff JOBS=12`), so that they share the cores in one
-wave.
+CPU times are the `cpu_s` figures of CI run E, with 12 workers on the 8
+cores, every whole-circuit and array bench on the extracted array. The dac
+bench runs over its budget of 25 minutes, and droop's and calloop's runs just
+over their minute. The nine dac runs start together with the shorter ones on
+12 workers (`make signoff JOBS=12`), so that they share the cores in one
+wave; CI run E took 50 minutes in all.
 
 The whole-circuit benches give ngspice a largest step (TMAX) of 100 ps, the
 array benches 1 ns. Each was compared once with the step before (20 ps, and
