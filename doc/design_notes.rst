@@ -416,9 +416,9 @@ to VSERV. On the schematic, the clean-clone CI run of that change read
 cal_error 0.099 to 0.114 % at ff_hot (0.093 to 0.130 % before it), but inl at
 ss_cold 0.0182 to 0.0206 LSB, one sample over its limit where the same three
 samples had read 0.019 to 0.020 LSB, so the change was taken out again. The
-benches of ``signoff/steer.toml`` therefore still run the array's schematic,
+benches of ``signoff/steer.toml`` therefore went on running the array's schematic,
 with the estimated wire loads in steer_top and the bias as it was, and the
-extracted array stays listed in ``signoff/pending`` with these figures. The
+extracted array stayed listed in ``signoff/pending`` with these figures. The
 next attempts are a CAL line with less capacitance (it runs beside VGREF,
 MID and the B straps) and a pre-set that does not draw its charge from the
 replica, after the cause at ss_cold is found.

@@ -90,7 +90,10 @@ the clock spine estimated in steer_top. The figures below are from CI run E:
 machine's 8 cores (three fixed-seed mismatch samples a corner for the dac
 bench). Every row passed; the run ended in SIGNOFF FAIL only because the
 planted fault sampling_switch_phase could no longer run against the drawn
-array (below). The commit after it changes no circuit.
+array (below). CI run F, a clean clone of commit 074560b, which changes no
+circuit and lists that fault as a miss, read the same figures and ended in
+SIGNOFF PASS for `signoff/steer_array.toml` and SIGNOFF OPEN for
+`signoff/steer.toml` (pending items only), in 53 minutes.
 
 | Row | Limit | Circuit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
@@ -179,7 +182,8 @@ cores, every whole-circuit and array bench on the extracted array. The dac
 bench runs over its budget of 25 minutes, and droop's and calloop's runs just
 over their minute. The nine dac runs start together with the shorter ones on
 12 workers (`make signoff JOBS=12`), so that they share the cores in one
-wave; CI run E took 50 minutes in all.
+wave; CI run E took 50 minutes in all. In CI run F the same dac runs took
+34.0 to 39.4 minutes, as the cores were shared differently.
 
 The whole-circuit benches give ngspice a largest step (TMAX) of 100 ps, the
 array benches 1 ns. Each was compared once with the step before (20 ps, and
