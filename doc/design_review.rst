@@ -162,7 +162,7 @@ the schematic again.
      - high
      - Trim w=24 l=2, main source w=240 l=2, cascode w=240 l=1 (first
        w=480 l=2, the same W/L), and a VBC diode that sets VDD - S above the
-       trim's vdsat. The trim keeps at least 75 mV and the cascode 56 mV at
+       trim's vdsat. The trim keeps at least 74 mV and the cascode 56 mV at
        tt, ss_cold, ff_hot and ss_hot. The impedance at B is 2.6 to 5.4 Mohm
        in service and 1.2 to 4.5 Mohm under calibration (cellop, schematic),
        short of the 10 Mohm aimed at: a wider or longer cascode puts more

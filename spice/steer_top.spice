@@ -82,7 +82,8 @@ xbc15 CALEN15 VSS VSS VDD VDD CE15 sky130_fd_sc_hd__buf_1
 xba15 SAMP15 VSS VSS VDD VDD SA15 sky130_fd_sc_hd__buf_1
 xbc16 CALEN16 VSS VSS VDD VDD CE16 sky130_fd_sc_hd__buf_1
 xba16 SAMP16 VSS VSS VDD VDD SA16 sky130_fd_sc_hd__buf_1
-* PRESET drives 64 um of switch gate and an inverter, and must move CAL within one cycle
+* PRESET drives the 32 um nmos gate of the PRESET switch and the inverter for its pmos gate,
+* and CAL must reach VSERV within one cycle
 xbp PRESET VSS VSS VDD VDD PR sky130_fd_sc_hd__buf_4
 xbq PRECAL VSS VSS VDD VDD PQ sky130_fd_sc_hd__buf_1
 
