@@ -109,16 +109,15 @@ def deck(env, title, schedule, holds, probes, stop, tmax, name):
 .include {env.netlist}
 {whole.array_include(env)}
 
-* supply and bias
+* array, bias and load, in the order of steer_top, so that a mismatch sample draws the
+* same devices as in the whole circuit
 vdd vdd 0 {{vdd}}
 ib ibias 0 25u
-xb vdd 0 ibias vbc vgref cal preset precal steer_bias
-
-* array and load
 xarr vdd 0 ibias vbc vgref cal outpa outn
 {ports} steer_array
-vsense outpa outp 0
+xb vdd 0 ibias vbc vgref cal preset precal steer_bias
 xl outp outn 0 steer_load
+vsense outpa outp 0
 cbp outp 0 1p
 cbn outn 0 1p
 

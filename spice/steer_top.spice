@@ -7,6 +7,16 @@
 + SAMP0 SAMP1 SAMP2 SAMP3 SAMP4 SAMP5 SAMP6 SAMP7 SAMP8 SAMP9 SAMP10 SAMP11 SAMP12 SAMP13 SAMP14 SAMP15 SAMP16
 + PRESET PRECAL
 
+* array, bias and load come first, so that a mismatch sample draws the same devices
+* here as in the decks of the array alone
+xarr VDD VSS IBIAS VBC VGREF CAL OUTP OUTN
++ DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16
++ DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16
++ CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 CE8 CE9 CE10 CE11 CE12 CE13 CE14 CE15 CE16
++ SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA12 SA13 SA14 SA15 SA16 steer_array
+xbias VDD VSS IBIAS VBC VGREF CAL PR PQ steer_bias
+xload OUTP OUTN VSS steer_load
+
 * clock buffers, the sequencer is clocked after the drivers so that its outputs
 * change well after the drivers have latched (hold at ss_cold)
 xck0 CLK VSS VSS VDD VDD CK0 sky130_fd_sc_hd__clkbuf_4
@@ -105,15 +115,6 @@ xd13 VDD VSS CLKD D13 O13 DP13 DN13 steer_driver
 xd14 VDD VSS CLKD D14 O14 DP14 DN14 steer_driver
 xd15 VDD VSS CLKD D15 O15 DP15 DN15 steer_driver
 xd16 VDD VSS CLKD D16 O16 DP16 DN16 steer_driver
-
-* bias, array and load
-xbias VDD VSS IBIAS VBC VGREF CAL PR PQ steer_bias
-xarr VDD VSS IBIAS VBC VGREF CAL OUTP OUTN
-+ DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16
-+ DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16
-+ CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 CE8 CE9 CE10 CE11 CE12 CE13 CE14 CE15 CE16
-+ SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA12 SA13 SA14 SA15 SA16 steer_array
-xload OUTP OUTN VSS steer_load
 
 * estimated wire loads
 * clock spine along 17 drivers, about 500 um of metal2
