@@ -42,8 +42,9 @@ doc/layout.png: build/steer_array.gds layout/picture.py
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# the dac bench at the typical corner, plots of its levels and cell errors
-dac: deps all
+# the dac bench at the typical corner, plots of its levels and cell errors; it runs on the
+# extracted array, so the extraction is built first
+dac: deps all pex
 	signoff sim $(CONFIG) dac --corner tt --samples 0
 	$(PYTHON) -m model.plots levels $(DAC_RUN)/levels.txt build/dac_levels.png
 	$(PYTHON) -m model.plots cells $(DAC_RUN)/cell_errors.txt build/cell_errors.png
