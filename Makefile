@@ -49,6 +49,14 @@ dac: deps all pex
 	$(PYTHON) -m model.plots levels $(DAC_RUN)/levels.txt build/dac_levels.png
 	$(PYTHON) -m model.plots cells $(DAC_RUN)/cell_errors.txt build/cell_errors.png
 
+# the model's output spectrum at one corner and mismatch sample, for the documents
+SPECTRUM_CORNER ?= ss_cold
+SPECTRUM_SAMPLE ?= 1
+SPECTRUM_RUN = build/signoff/steer.sim.model/spec/model/$(SPECTRUM_CORNER)_sample_$(SPECTRUM_SAMPLE)
+spectrum: deps all pex
+	signoff sim $(CONFIG) model --corner $(SPECTRUM_CORNER) --samples 3 -j 3
+	$(PYTHON) -m model.plots spectrum $(SPECTRUM_RUN)/spectrum.npy doc/spectrum.png
+
 # the shortest bench of each block at the crossed corners, once, outside CI
 CROSSED_CORNERS = ss_hot ff_cold ff_hot_low ss_cold_passive_low ff_hot_passive_high
 crossed: all
@@ -74,4 +82,4 @@ test: unit signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps seq streams gmid layout pex picture dac crossed unit signoff test clean
+.PHONY: all deps seq streams gmid layout pex picture dac spectrum crossed unit signoff test clean

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import numpy as np
 
+import blocks
+import calibration
 import cell_deck
 import whole
 from whole import CELLS, PERIOD, SETTLED, SLOT, UNIT
-from model import measure, streams
+from model import cell_model, measure, streams
 
 SETTLE_CYCLES = 12
 RAMP_HOLD = 2
@@ -18,6 +20,10 @@ LEVELS_SEED = 1
 LEVELS_PER_CODE = 8
 TMAX = 100e-12
 SAMPLE_CLOSE = 3
+
+# the same cell read in the dac run and in the calibration run must agree this well, in % of
+# the unit current, or the two decks did not draw the same mismatch
+SAME_MISMATCH_PCT = 0.05
 
 SERVICE = ["xs.xmain", "xs.xcasc", "xs.xsp"]
 CALIBRATION = ["xc.xmain", "xc.xcasc", "xb.xsk1", "xb.xsk2"]
@@ -129,7 +135,8 @@ def figures(wave, steps, vdd, gates):
                header="cell errors of cells 0 to 16 before and after calibration, %; "
                       "the spare has no raw figure")
     windows = calibration_windows(time, named, vdd, gates)
-    return windows, {
+    transistors = {"ramp": np.array(ramp), "uniform": levels, "raw": raw}
+    return windows, transistors, {
         "raw_error_pct": measure.worst_cell_error(raw),
         "cal_error_pct": measure.worst_cell_error(calibrated),
         "inl_lsb": measure.inl(levels),
@@ -138,6 +145,57 @@ def figures(wave, steps, vdd, gates):
         "lsb_mv": lsb * 1e3,
         "output_max_v": max(outp.max(), outn.max()),
     }
+
+
+def agreement(env, steps, transistors):
+    """Model against transistors on the dac run's own two streams, with the model's cell
+    currents from a calibration run of the array alone that draws the same mismatch."""
+    raw, calibrated, load = calibration.run(env)
+    levels, fractions = blocks.tail(env)
+    spare_raw = np.nanmean(raw)
+    raw = np.where(np.isnan(raw), spare_raw, raw)
+
+    dac_errors = measure.cell_errors(transistors["raw"])
+    block_errors = measure.cell_errors(raw[:CELLS - 1])
+    cell = int(np.argmax(np.abs(dac_errors)))
+    figures = {"raw_cell": cell, "raw_cell_dac_pct": dac_errors[cell],
+               "raw_cell_block_pct": block_errors[cell]}
+    if abs(dac_errors[cell] - block_errors[cell]) > SAME_MISMATCH_PCT:
+        raise SystemExit(f"cell {cell} reads {dac_errors[cell]:.4f} % in the dac run and "
+                         f"{block_errors[cell]:.4f} % in the calibration run: the two decks "
+                         "do not draw the same mismatch")
+
+    codes = np.array(steps["codes"])
+    ramp_end = steps["ramp"][-1][0] + 1
+    ramp_at = [index for (index,) in steps["ramp"]]
+    start, length = steps["uniform"]
+    # the stream's first sample needs its predecessor for the tail
+    stream = codes[start - 1:start + length]
+    stream_cycle = start - 1 - steps["slot0"]
+
+    def compare(parameters_of, terms):
+        ramp = cell_model.outputs(codes[:ramp_end], parameters_of(raw), terms=terms,
+                                  fixed_slot=CELLS - 1)[ramp_at]
+        values = cell_model.outputs(stream, parameters_of(calibrated), stream_cycle, terms)[1:]
+        uniform = np.bincount(stream[1:], weights=values, minlength=CELLS) \
+            / np.bincount(stream[1:], minlength=CELLS)
+        return (cell_model.disagreement(ramp, transistors["ramp"]),
+                cell_model.disagreement(uniform, transistors["uniform"]))
+
+    def measured(currents):
+        return cell_model.Parameters(UNIT, load, currents, tail=(levels, fractions))
+
+    def nominal(currents):
+        return measured(np.full(CELLS, np.mean(currents)))
+
+    terms = ("static", "tail")
+    before, after = compare(measured, terms)
+    figures["model_error_ramp_lsb"] = before
+    figures["model_error_stream_lsb"] = after
+    figures["model_error_lsb"] = max(before, after)
+    figures["model_error_nominal_lsb"] = max(compare(nominal, terms))
+    figures["model_error_no_tail_lsb"] = max(compare(measured, ("static",)))
+    return figures
 
 
 def calibration_windows(time, named, vdd, gates):
@@ -179,7 +237,8 @@ def main():
     steps = plan()
     gates = gate_probes(env)
     wave = whole.whole_circuit(env, steps["codes"], steps["release"], PROBES + gates, "dac", TMAX)
-    windows, results = figures(wave, steps, env.vdd, gates)
+    windows, transistors, results = figures(wave, steps, env.vdd, gates)
+    results |= agreement(env, steps, transistors)
     found, gm = cell_deck.margins(env, results.pop("output_max_v"), whole.bias_point(env))
     results["sat_margin_service_mv"] = min(found[device] for device in SERVICE) * 1e3
     results["sat_margin_cal_mv"] = min(found[device] for device in CALIBRATION) * 1e3

@@ -510,3 +510,94 @@ keeps 65.3 deg at ff_hot, 75.4 deg at ss_hot, 76.4 deg at tt and 81.3 deg at
 ss_cold (calloop on the patched copy's extraction, ``signoff sim``), so the
 row cal_loop_stability (at least 60 deg) does not catch it. It stays, listed
 in ``signoff/pending``.
+
+The model's tail term against the stream
+----------------------------------------
+
+The model first took the settling tail from one-code steps of one cell
+through its driver at codes 0, 8 and 15 (0.37, 0.24 and 0.39 % of the step
+at ss_cold, mean of the up and down step). A fit of a random stream of the
+whole circuit at ss_cold (the sequencer in reset, 147 codes, outside CI) found
+a nearly flat 0.22 % per code instead, so steps of several codes carry a
+smaller tail per code than one-code steps near the ends of the range. Both
+forms were applied to the dac bench's own uniform stream at ss_cold (sample 1,
+``signoff sim``, extracted array), where the model has to agree within
+0.01 LSB: the one-code fraction interpolated at the new code left
+0.0067 LSB, a flat 0.24 % left 0.0109 LSB, the tail integrated over the levels
+that a step crosses left 0.0094 LSB, and no tail at all 0.0159 LSB. The
+model keeps the one-code fraction at the new code. Its remaining difference
+lies in codes 2 to 12 and is not explained yet.
+
+The one-code tail is sensitive to the solver and to the clock's edge: the
+trapezoidal rule at the whole-circuit benches' tolerance puts up to 10 % of
+error on a single tail sample, so the tail run uses gear with reltol 1e-4
+(within 1 % of 1e-5), and 130 fF more on CLKD raised the tail by about a
+fifth, so the 16 drivers that the run leaves out stand as 120 fF on CLKD,
+which gives the whole circuit's CLKD rise of 0.54 ns at ss_cold.
+
+The pre-set left CAL off the service level at the make
+-------------------------------------------------------
+
+The handover run of the model bench reads the charge of the boundary into
+slot 8 on the extracted array, with the drivers of cells 7, 8 and the spare.
+Without mismatch it read 21.3, -9.6, 3.4 and -22.1 fC at ss_cold for the
+moving bits (0,0), (0,1), (1,0) and (1,1), over the budget of 15 fC a boundary.
+When the leaving cell's calibration switch closes at the make, CAL and that
+cell's drain share their charge, and the difference is paid from the output
+that the cell steers. A probe run with an ideal pre-set (a switch model and
+100 pF on VSERV, outside the project) left at most 7.1 fC at any corner, so
+the pre-set was the main cause.
+
+Releasing PRESET 0.6 ns ahead of the make showed three errors. The PRESET
+switch left -14, -18 and -27 mV on CAL when it opened (ss_cold, tt, ff_hot);
+at tt its nmos half alone gave -36 mV and its pmos half +14 mV. The charge of
+CAL, about 130 fC at ss_cold and 300 fC at ff_hot, moved VSERV on its 8 pF by
+-16, +10 and +38 mV, and the replica recovers with a time constant of about
+10 ns. The replica, fed by main sources alone, also sat 2 to 6 mV below B in
+service.
+
+Attempt 1 gave VSERV 32 pF of MIM capacitor: 15.5, -7.2, 0.8 and -16.3 fC at
+ss_cold. Attempt 2 also ran the replica at two unit currents from two main
+sources and two trims at VGREF, through two cascodes and two steering
+switches: 13.4, -6.4, 0.0 and -14.2 fC at ss_cold, but 8.3 and -8.3 fC at tt
+for (0,0) and (1,1). Attempt 3, which is kept, adds 32 pF of nfet gate under
+the MIM capacitor on VSERV and dummies on CAL that turn on just after the half
+of the PRESET switch that each cancels, an nfet on PRESETB and a pfet on a
+second inverter. VSERV now moves by -3.0, +1.6 and +6.6 mV at the pre-set. A
+dummy width of 0.3 of the switch (9.6 um) left the least charge over the
+corners; 6.4 um left 10.9 fC at ss_cold and 12.8 um 10.6 fC at ff_hot.
+
+.. list-table:: Handover charge after attempt 3, fC (handover bench, extracted
+   array, schematic bias, no mismatch)
+   :header-rows: 1
+
+   * - Corner
+     - (0,0)
+     - (0,1)
+     - (1,0)
+     - (1,1)
+   * - tt
+     - 1.9
+     - -2.8
+     - 1.1
+     - -1.9
+   * - ss_cold
+     - 8.3
+     - -3.7
+     - -2.6
+     - -9.2
+   * - ff_hot
+     - -6.1
+     - -2.6
+     - -0.1
+     - 6.1
+
+The replica draws 62.5 uA more, CAL carries about 40 fF more, and the loop's
+crossover fell by 3 % (calloop, extracted); settle and headroom did not
+change. The dac bench at ss_cold without mismatch read cal_error 0.043 % and
+INL 0.011 LSB afterwards (extracted). What remains at ss_cold lies mostly in
+the driver: the returning cell's current reaches the output about 0.08 ns
+after the leaving cell's has stopped, because the OFF path lifts the on
+switch's gate sooner than the return path lowers the returning cell's. That
+gap carried about 10 fC of the charge before the fix (steering switch
+currents, extracted).

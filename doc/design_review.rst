@@ -242,3 +242,110 @@ the schematic again.
        loop broken), so it stays a command bench.
      - unit tests of the loop break; the droop, startup, dac and headroom
        benches
+
+Review of the drawn array and of the remaining plan
+---------------------------------------------------
+
+The drawn array and its benches were read, the dac bench was rerun at ss_cold
+with three mismatch samples, ``make dac`` was tried on a fresh clone with an
+empty HOME, and cellop and calloop were run at skewed corners outside the three
+locked ones. The plan for the model, the sequencer's bench and flow, the faults
+and the CPU budget was checked with the project's modulator and in-band code,
+Icarus, yosys and OpenSTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR-1
+     - The sequencer as written missed the 2.5 ns clock: the counter's
+       async-set flop, the boundary decode, the 17 muxes of the mapping and
+       the OR into SEL gave -1.63 ns of setup slack at ss_n40C_1v60 and
+       -0.88 ns at ss_100C_1v60 (synthesised, ideal clock, 5 % derate).
+     - high
+     - The mapping becomes a register loaded one edge ahead, the counter and
+       the pointer take the synchronised reset synchronously, and the flow is
+       timed at both temperature ends.
+     - not built yet: the sequencer's flow and its rows
+       (``sequencer_setup``, ``sequencer_hold``) stand in ``signoff/pending``
+   * - AR-2
+     - No model term remembered the previous code, while the dac bench's
+       stream leaves 0.012 to 0.013 LSB of the step's tail in its levels at
+       ss_cold, so the model could not agree within 0.01 LSB there.
+     - high
+     - The model subtracts the part of the previous step still missing at
+       the sample instant, from a run of one cell stepping through its
+       driver into the load at three output levels.
+     - row model_agreement (dac bench, ``model_error_lsb``); the dac bench
+       also prints the same comparison without the tail term
+       (``model_error_no_tail_lsb``) and with nominal currents
+       (``model_error_nominal_lsb``)
+   * - AR-3
+     - Two bits move at every slot boundary with signs that follow the data.
+       On the ideal -3 dBFS stream 15 fC a boundary gives 59.6 dB SNDR,
+       30 fC 53.9 dB and 60 fC 47.9 dB while SFDR stays at 56.1 dBc or more,
+       and the dac bench measured only boundaries with both moving bits
+       equal.
+     - high
+     - The handover budget is 15 fC for each of the four values of the two
+       moving bits. The model takes each value from its own run, and the
+       planted pre-set fault is aimed at sndr.
+     - rows sndr and sfdr (model bench, which prints ``handover_00_fc`` to
+       ``handover_11_fc``); the fault preset_left_out, which fails sndr
+   * - AR-4
+     - The sequencer bench's rules as first written failed the RTL as
+       designed, and the output registers had no reset, so every output was
+       unknown until the second clock edge.
+     - medium
+     - Rules edge by edge from the handover table, outputs reset
+       asynchronously to slot 16, and a reset case before any clock edge.
+     - not built yet: ``sequencer_bench`` and ``sequencer_reset`` stand in
+       ``signoff/pending``
+   * - AR-5
+     - Each cell's B has about 3.0 fF of extracted wiring to CAL, and the
+       pre-sets move CAL by 0.3 to 0.55 V at edges 2 and 14, so every cell in
+       service passes charge to its output in proportion to 2k - 16 at code
+       k, which images the tone about fs/16.
+     - medium
+     - A model term from a run of the array steering at two codes while
+       PRECAL and PRESET move CAL.
+     - model bench (``sndr_coupling_db``, the SNDR with this term alone); rows
+       sndr and sfdr
+   * - AR-6
+     - CI took 50 to 53 minutes on 8 cores before the model, the sequencer's
+       bench and flow were added, and a dac run took 31 to 39 CPU minutes
+       against its 25.
+     - medium
+     - Budgets restated from measurement, and the wall time and each bench's
+       CPU time recorded in the README.
+     - the README's bench table, from the CI run
+   * - AR-7
+     - At a skewed corner outside the locked three, the on switch is 195 mV
+       out of saturation at the top output level, so one small-signal
+       output resistance cannot stand for the cell.
+     - low
+     - The model reads each cell's current against its output's voltage from
+       a dc sweep over the whole range, the on switch's triode region
+       included.
+     - model bench (``sndr_compliance_db``); rows sndr and sfdr
+   * - AR-8
+     - ``make dac`` failed on a fresh clone with an empty HOME, because the
+       dac bench lists the drawn array and the target did not build its
+       extraction.
+     - high
+     - ``make dac`` builds the extraction first.
+     - ``make dac`` on a fresh clone with an empty HOME, as the README says
+   * - AR-9
+     - At a skewed process corner inside the specification's ranges (1.62 V,
+       85 C, passives low) the cascode under calibration is 1 mV out of
+       saturation.
+     - medium
+     - The crossed-corner run is to cover the skewed process corners at both
+       ends of supply and temperature.
+     - not built yet: stands with the sequencer's items in
+       ``signoff/pending``

@@ -10,7 +10,8 @@ cells in service to OUTN, so an ideal code k gives (2k - 16) I_unit. Each sample
     compliance   the current of an on cell times g(V), g read against its output's voltage V
     tail         -tail(c) * (c[n] - c[n-1]) * 2 I_unit, the previous step not yet settled
     handover     q(b_ret, b_leave) / T at each slot boundary
-    coupling     ((2 c - 16) q_cell + q_0) / T at each move of CAL
+    coupling     ((2 c - 16) q_cell + q_0) / T at each move of CAL, and
+                 (2 c - 16) i_cell + i_0 from PRECAL to PRESET, while the bias recovers
     noise        white, with the in-band power of the .noise estimate
 """
 from dataclasses import dataclass, field
@@ -25,6 +26,7 @@ PERIOD = 2.5e-9
 # edges of a slot: SAMP of the calibrating cell opens on 13, PRECAL rises on 2, PRESET on 14
 HOLD_EDGE = 13
 CAL_MOVES = {"precal": 2, "preset": 14}
+WINDOW = range(3, 14)
 TERMS = ("static", "droop", "ktc", "compliance", "tail", "handover", "coupling", "noise")
 
 
@@ -40,6 +42,7 @@ class Parameters:
     handover: dict = field(default_factory=lambda: {(0, 0): 0.0, (0, 1): 0.0,
                                                      (1, 0): 0.0, (1, 1): 0.0})
     coupling: dict = field(default_factory=lambda: {name: (0.0, 0.0) for name in CAL_MOVES})
+    window: tuple = (0.0, 0.0)
     noise: float = 0.0
 
     def ideal(self):
@@ -143,6 +146,9 @@ def outputs(codes, parameters, start_cycle=0, terms=TERMS, fixed_slot=None, seed
             per_cell, offset = parameters.coupling[name]
             at = cycles == edge
             out[at] += ((2 * codes[at] - BITS) * per_cell + offset) / PERIOD
+        per_cell, offset = parameters.window
+        at = (cycles >= WINDOW.start) & (cycles < WINDOW.stop)
+        out[at] += (2 * codes[at] - BITS) * per_cell + offset
 
     if "noise" in terms and parameters.noise:
         # white over half the sample rate, so the band holds one part in the oversampling ratio

@@ -35,13 +35,15 @@ xrk1 VGREF VBNC X6 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=7.25 as=7.25 p
 xrk2 X6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=7.25 as=7.25 pd=46 ps=46 $ copy of xsk2
 xdecg VGREF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the clamps of 17 cells hang on VGREF
 
-* replica of an on steering switch at one and a half unit currents, gives the service
-* level of B; the main sources feed it so that it can source the charge of CAL quickly
-xsv1 X7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=80 as=80 pd=520 ps=520 $ two cell main sources, 188 uA
+* replica of an on steering switch at two unit currents, gives the service level of B;
+* main sources and trims at VGREF feed it, so that it carries the calibrated current of two cells
+xsv1 X7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=80 as=80 pd=520 ps=520 $ two cell main sources
+xsvt X7 VGREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=8 as=8 pd=56 ps=56 $ two trims; with the mains alone VSERV sat 2 to 6 mV below B in service
 xsv2 VSERV VBC X7 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=80 as=80 pd=520 ps=520 $ two cascodes
-xsv3 XD VSS VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=2.6 as=3.5 pd=19 ps=25 $ one and a half steering switches
-xsvr XD VSS VSS sky130_fd_pr__res_high_po_5p73 l=18 $ 1.06 kohm puts the replica's drain at the output's mid-scale level, which moves B by 30 mV over the range
-xdecs VSERV VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF holds VSERV while CAL moves to it
+xsv3 XD VSS VSERV VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ two steering switches
+xsvr XD VSS VSS sky130_fd_pr__res_high_po_5p73 l=13.5 $ 0.8 kohm puts the replica's drain at the output's mid-scale level, which moves B by 30 mV over the range
+xdecs VSERV VSS sky130_fd_pr__cap_mim_m3_1 w=128 l=128 $ 32 pF
+xdecm VSS VSERV VSS VSS sky130_fd_pr__nfet_01v8 w=2000 l=2 nf=200 ad=290 as=290 pd=2200 ps=2200 $ 32 pF of gate in inversion at every corner, under the MIM capacitor; with 8 pF the charge of CAL moved VSERV by -16 to +38 mV at each pre-set
 
 * replica of a cell under calibration at four times the current, with its calibration
 * switch, gives the level of CAL under calibration (VGCAL)
@@ -63,4 +65,13 @@ xpcp CAL PRECALB VGCAL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 
 xpcn CAL PRECAL VGCAL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17 ps=34 $ as xpsp
 xicp PRECALB PRECAL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ as xipp
 xicn PRECALB PRECAL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 $ as xipp
+
+* dummies on CAL take back the charge that the preset switch leaves there when it opens,
+* which moved CAL by -14 to -27 mV at the make; each turns on just after the half that it
+* cancels has turned off, and 0.3 of the switch's width leaves the least handover charge
+* over the corners
+xpsdn CAL PRESETB CAL VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4
+xpsdp CAL PRESETD CAL VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4
+xidp PRESETD PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+xidn PRESETD PRESETB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 .ends

@@ -26,7 +26,8 @@ capacitor, while the spare carries its bit. A full refresh of 17 slots takes
 | steer_load | spice/steer_load.spice | res_high_po, four segments of 2.25 squares a side, 200 ohm |
 | steer_top | spice/steer_top.spice | Hierarchy, kit clock and signal buffers, estimated wire loads |
 | steer_seq | rtl/steer_seq.sv | Slot counter, one-hot pointer, remapping through the spare, switch phases |
-| modulator | model/modulator.py | Third-order error-feedback modulator, 17 levels, OSR 8 |
+| modulator | model/modulator.py | Third-order error-feedback modulator, 17 levels, OSR 8, and the in-band SNDR and SFDR |
+| cell-error model | model/cell_model.py | Differential output of every sample from the cell currents and the error terms below |
 
 ## Rotation and handover
 
@@ -48,6 +49,48 @@ on the edge before the make, so that CAL does not tie the drain of a steering
 cell to VSERV, whose level misses the cell's own by up to 34 mV at the ends of
 the output range. Reset puts the sequencer in slot 16 with the spare on CAL,
 and release enters slot 0 through the ordinary handover.
+
+## Cell-error model
+
+The model gives in-band SNDR and SFDR, which records too long for a transistor
+run decide. It follows the rotation sample by sample: thermometer bit j is
+carried by cell j, except that the spare carries bit P while cell P
+calibrates, and the output is i(OUTP) - i(OUTN), (2k - 16) unit currents at
+code k. To each sample it adds these terms, each from a block run that the
+model bench makes at its own corner and mismatch sample through the kit's
+models and the extracted array:
+
+| Term | Applied as | Block run |
+|---|---|---|
+| static | the calibrated current of each cell in service | one calibration of the 17 cells of the array alone, each read in the slot after its own |
+| droop | the rate of change of a held cell's current times the time since its hold | 100 ns of a held cell in service after its hold |
+| ktc | a new draw of gm sqrt(kT/C) at each calibration of a cell | trim gm and the capacitance at G (ac) |
+| compliance | each cell's current times g(V), V its output's voltage, solved at every sample | dc sweep of one cell in service from 0 to 0.6 V at its output |
+| tail | the share of the previous step still missing at the sample, at the level of the new code | one cell stepping through its driver into the load at codes 0, 8 and 15 |
+| handover | q(b_ret, b_leave) / T at each slot boundary, from the bit that the joining cell takes and the bit that the leaving cell carried | the four values of the two moving bits, with the drivers of the moving cells |
+| coupling | ((2k - 16) q + q0) / T on the edges where PRECAL and PRESET move CAL, and a shift of the cells in service while the bias recovers from edge 3 to edge 13 | the array steering at codes 4 and 12 while CAL moves |
+| noise | white noise with the in-band power of the output's thermal noise | .noise of the array in service with the bias and the load (without KLU), an estimate because ngspice has no periodic noise analysis |
+
+The stream is the modulator's -3 dBFS tone on bin 513 of 2^15 samples
+(6.262 MHz). SNDR and SFDR come from a Blackman-windowed FFT over 0 to 25 MHz:
+the tone is its main lobe of 7 bins, bins 0 to 3 count as neither signal nor
+noise, and a spur is summed over a main lobe like the tone. The model bench
+fails if the ideal stream gives less than 66 dB, and prints the clipped
+samples of the modulator, the four handover charges, and the SNDR that each
+term leaves alone.
+
+The dac bench checks the model against the transistors on its own two streams
+(row model_agreement). It runs the same calibration of the array alone and the
+same tail run, whose decks instantiate the array, the bias and the load first
+and in the same order as steer_top, so that ngspice draws the same mismatch
+for them as in the whole circuit. It prints one cell's raw error from both
+runs (`raw_cell_dac_pct`, `raw_cell_block_pct`) and fails when they differ by
+more than 0.05 % of the unit current. `model_error_lsb` is the larger of the
+largest per-code difference before calibration (the ramp under reset) and
+after it (the uniform stream), each set of levels put on its own line through
+codes 0 and 16. Beside it the bench prints the same comparison with the tail
+term left out (`model_error_no_tail_lsb`) and with every cell at the mean
+current (`model_error_nominal_lsb`).
 
 ## Layout
 
