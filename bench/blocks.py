@@ -22,6 +22,7 @@ REFERENCE = {}
 # tail: one cell steps while the others set the output level
 STEPPING = 0
 TAIL_LEVELS = (0, 8, 15)
+TAIL_MIDDLE = 8
 TAIL_START = 1
 TAIL_HOLD = 4
 D_DELAY = 1.0e-9
@@ -190,26 +191,31 @@ xd vdd 0 clkd d off dp{STEPPING} dn{STEPPING} steer_driver
     return np.array(fractions), settled
 
 
-def step_tails(env):
+def step_tails(env, levels=TAIL_LEVELS):
     """Middle codes of the one-code steps and the fraction of the step still missing, indexed
-    by level of TAIL_LEVELS (k other cells on OUTP, the step between codes k and k + 1), by up
-    and down step, and by the settled sample and the one a cycle later.
+    by level (k other cells on OUTP, the step between codes k and k + 1), by up and down step,
+    and by the settled sample and the one a cycle later.
     """
     vgref = reference(env)
     fractions = []
-    for level in TAIL_LEVELS:
+    for level in levels:
         found, settled = tail_deck(env, level, vgref, f"tail{level}")
         fractions.append(found)
         np.savetxt(env.folder / f"tail{level}.txt", settled,
                    header=f"settled samples of the code {level} to {level + 1} steps, V")
-    return np.array(TAIL_LEVELS) + 0.5, np.array(fractions)
+    return np.array(levels) + 0.5, np.array(fractions)
 
 
 def tail(env):
-    """Middle codes of the one-code steps (k + 0.5) and the fraction of such a step still
+    """Middle code of the one-code step at mid-scale and the fraction of that step still
     missing at the settled sample, the mean of the up and the down step, positive where the
-    output lags."""
-    codes, fractions = step_tails(env)
+    output lags.
+
+    The model applies it to every code of a step. Steps of several codes in a stream carry
+    about the mid-scale fraction per code, while one-code steps near either end of the range
+    carry two to four times as much (design notes).
+    """
+    codes, fractions = step_tails(env, (TAIL_MIDDLE,))
     return codes, fractions[:, :, 0].mean(axis=1)
 
 

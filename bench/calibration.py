@@ -68,33 +68,36 @@ def plan():
 
 
 def run(env, name="calibration"):
-    """Raw and calibrated current of every cell of the array alone, A, by cell, and the load
-    of a side, ohm.
+    """Raw and calibrated current of every cell of the array alone, A, by cell, the load of a
+    side, ohm, and each cell's hold node after its calibration, V.
 
     The spare has no raw figure (nan), since it calibrates through the ramp as under reset.
     """
     schedule, ramp_reads, reads, stop = plan()
     vgref = whole.bias_point(env)
-    time, (current, outp) = array_deck.simulate(
+    gates = [f"v(xarr.{whole.array_net(env, cell, 'g')})" for cell in range(CELLS)]
+    time, (current, outp, *held) = array_deck.simulate(
         env, name, "one calibration of every cell of the array", schedule, [vgref] * CELLS,
-        ["i(vsense)", "v(outp)"], stop, TMAX)
+        ["i(vsense)", "v(outp)"] + gates, stop, TMAX)
 
     ramp = measure.sample(time, current, ramp_reads)
     raw = np.append(np.diff(ramp)[:SPARE], np.nan)
     calibrated = np.zeros(CELLS)
+    holds = np.zeros(CELLS)
     for cell, low, high in reads:
         calibrated[cell] = (measure.sample(time, current, high).mean()
                             - measure.sample(time, current, low).mean())
+        holds[cell] = measure.sample(time, held[cell], low[:1])[0]
     if np.any(calibrated < 0.5 * UNIT) or np.any(raw[:SPARE] < 0.5 * UNIT):
         raise SystemExit("a cell read less than half the unit current in the calibration run")
     load = np.mean(measure.sample(time, outp, ramp_reads[1:])
                    / measure.sample(time, current, ramp_reads[1:]))
-    return raw, calibrated, load
+    return raw, calibrated, load, holds
 
 
 def main():
     env = whole.Environment()
-    raw, calibrated, load = run(env)
+    raw, calibrated, load, _ = run(env)
     np.savetxt(env.folder / "calibration.txt", np.column_stack([raw, calibrated]) * 1e6,
                header="raw and calibrated current of cells 0 to 16, uA", fmt="%.5f")
     print(f"raw_error_pct = {measure.worst_cell_error(raw[:SPARE]):.4g}")

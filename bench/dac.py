@@ -150,7 +150,7 @@ def figures(wave, steps, vdd, gates):
 def agreement(env, steps, transistors):
     """Model against transistors on the dac run's own two streams, with the model's cell
     currents from a calibration run of the array alone that draws the same mismatch."""
-    raw, calibrated, load = calibration.run(env)
+    raw, calibrated, load, _ = calibration.run(env)
     levels, fractions = blocks.tail(env)
     spare_raw = np.nanmean(raw)
     raw = np.where(np.isnan(raw), spare_raw, raw)

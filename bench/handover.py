@@ -71,7 +71,7 @@ def driver_ic(cell, data, off):
             + [f"v({node})={{vdd*{level}}}" for node, level in outputs.items()])
 
 
-def deck(env, name, codes, vgref, probes):
+def deck(env, name, codes, gates, probes):
     first, last = min(codes), max(codes)
 
     def source(edge):
@@ -102,7 +102,8 @@ def deck(env, name, codes, vgref, probes):
         drivers += [f"xbs{cell} sel{cell} 0 0 vdd vdd d{cell} sky130_fd_sc_hd__buf_1",
                     f"xbo{cell} off{cell} 0 0 vdd vdd o{cell} sky130_fd_sc_hd__buf_1",
                     f"xd{cell} vdd 0 clkd d{cell} o{cell} dp{cell} dn{cell} steer_driver"]
-    holds += [f"v(xarr.{whole.array_net(env, cell, 'g')})={vgref:.6f}" for cell in range(CELLS)]
+    holds += [f"v(xarr.{whole.array_net(env, cell, 'g')})={gate:.6f}"
+              for cell, gate in enumerate(gates)]
 
     ports = "\n".join("+ " + " ".join(f"{signal}{cell}" for cell in range(CELLS))
                       for signal in ("dp", "dn", "calen", "samp"))
@@ -172,11 +173,11 @@ def charge(time, current, edges, edge):
     return value, before, after
 
 
-def run(env, combination, vgref, log):
+def run(env, combination, gates, log):
     codes, measured = plan(combination)
     name = "handover_{}{}".format(*combination)
     probes = probes_of(env)
-    ngspice(env, deck(env, name, codes, vgref, probes), name)
+    ngspice(env, deck(env, name, codes, gates, probes), name)
     time, columns = measure.read_wrdata(env.folder / f"{name}.wave", probes)
     named = dict(zip(probes, columns))
 
@@ -201,13 +202,18 @@ def run(env, combination, vgref, log):
     return found
 
 
-def charges(env):
-    """Charge of the boundary into slot 8 for each (b_ret, b_leave), in coulombs."""
-    vgref = whole.bias_point(env)
+def charges(env, gates=None):
+    """Charge of the boundary into slot 8 for each (b_ret, b_leave), in coulombs.
+
+    gates are the hold nodes of the 17 cells, as a calibration left them; without them every
+    hold node starts at VGREF, and a cell's raw error then enters the charge.
+    """
+    if gates is None:
+        gates = [whole.bias_point(env)] * CELLS
     found = {}
     with open(env.folder / "handover.txt", "w") as log:
         for combination in COMBINATIONS:
-            found[combination] = run(env, combination, vgref, log)
+            found[combination] = run(env, combination, gates, log)
         boundary, step = found[(0, 0)]
         found[(0, 0)] = [boundary]
         found[(0, 1)][0] -= step

@@ -43,13 +43,13 @@ echo "capacitance $&capacitance"
 
 def parameters(env):
     """Every model parameter at this corner and sample, from the block runs."""
-    raw, calibrated, load = calibration.run(env)
+    raw, calibrated, load, holds = calibration.run(env)
     volts, ratio = blocks.output_current(env)
     levels, fractions = blocks.tail(env)
     coupling, window = blocks.cal_moves(env)
     droop = blocks.droop_slope(env)
     noise_rms, _ = blocks.noise(env)
-    charges = handover.charges(env)
+    charges = handover.charges(env, holds)
 
     # sampled kT/C of the hold node, through the trim's gm
     vgref = whole.bias_point(env)

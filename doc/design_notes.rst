@@ -514,19 +514,61 @@ in ``signoff/pending``.
 The model's tail term against the stream
 ----------------------------------------
 
-The model first took the settling tail from one-code steps of one cell
-through its driver at codes 0, 8 and 15 (0.37, 0.24 and 0.39 % of the step
-at ss_cold, mean of the up and down step). A fit of a random stream of the
-whole circuit at ss_cold (the sequencer in reset, 147 codes, outside CI) found
-a nearly flat 0.22 % per code instead, so steps of several codes carry a
-smaller tail per code than one-code steps near the ends of the range. Both
-forms were applied to the dac bench's own uniform stream at ss_cold (sample 1,
-``signoff sim``, extracted array), where the model has to agree within
-0.01 LSB: the one-code fraction interpolated at the new code left
-0.0067 LSB, a flat 0.24 % left 0.0109 LSB, the tail integrated over the levels
-that a step crosses left 0.0094 LSB, and no tail at all 0.0159 LSB. The
-model keeps the one-code fraction at the new code. Its remaining difference
-lies in codes 2 to 12 and is not explained yet.
+The model subtracts from each sample the part of the previous step that has
+not settled at the sample instant. One cell stepping through its driver into
+the load leaves 0.37, 0.24 and 0.39 % of a one-code step at codes 0, 8 and 15
+at ss_cold, 0.20, 0.07 and 0.22 % at tt and 0.19, 0.01 and 0.21 % at ff_hot
+(mean of the up and down step, extracted array). A fit of the dac bench's own
+uniform streams (a level for each code and a fraction of the step from the
+previous code, waves of the dac runs below) found one-code steps near these
+end values but steps of several codes with about the mid-scale fraction per
+code: 0.18 to 0.24 % at ss_cold, 0.06 % at tt and 0.01 to 0.03 % at ff_hot.
+The tail is therefore not linear in the step, and no form tried so far
+brings the model's levels within 0.01 LSB of the transistors' at every corner.
+
+Each attempt was applied to the same dac runs (``signoff sim``, extracted
+array, mismatch samples 1 and 2 at ss_cold before the bias change of the next
+note, samples 1 to 3 at tt and ff_hot after it), with the cell currents of
+the same runs' calibration of the array alone. The figures are
+``model_error_lsb``, the worse of the ramp (0.0008 to 0.0011 LSB in every
+case) and the uniform stream:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail applied
+     - ss_cold
+     - tt
+     - ff_hot
+   * - none
+     - 0.0159
+     - 0.0051 to 0.0073
+     - 0.0082 to 0.0102
+   * - attempt 1: the one-code fraction interpolated at the new code
+     - 0.0067 to 0.0069
+     - 0.0111 to 0.0132
+     - 0.0119 to 0.0137
+   * - attempt 2: the one-code fraction integrated over the levels that the
+       step crosses
+     - 0.0080 to 0.0094
+     - 0.0117 to 0.0138
+     - 0.0127 to 0.0145
+   * - attempt 3: the mid-scale fraction for every code of the step (kept)
+     - 0.0094 to 0.0109
+     - 0.0091 to 0.0113
+     - 0.0088 to 0.0108
+
+The fraction interpolated at the mean of the old and new code, or at the old
+code, did worse than attempt 1. Adding the handover and CAL-move terms, with
+the block runs' figures at tt without mismatch, moved the figure at tt by at
+most 0.0011 LSB, and the calibrated cell currents of the dac run and of the calibration run
+differ by at most 0.023 % of the unit current (tt, sample 1), which moves a
+level by less than 0.001 LSB. The model keeps attempt 3, whose worst case is
+the smallest and which the stream fit supports for steps of several codes,
+and the row model_agreement stays in ``signoff/pending`` with its figures.
+What remains at tt and ff_hot, where the tail is small, is 0.005 to 0.010 LSB
+and is not explained yet; point samples of the handover cycle, which the
+model books as charge over the whole period, are the next suspect.
 
 The one-code tail is sensitive to the solver and to the clock's edge: the
 trapezoidal rule at the whole-circuit benches' tolerance puts up to 10 % of

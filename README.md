@@ -63,10 +63,10 @@ models and the extracted array:
 | Term | Applied as | Block run |
 |---|---|---|
 | static | the calibrated current of each cell in service | one calibration of the 17 cells of the array alone, each read in the slot after its own |
-| droop | the rate of change of a held cell's current times the time since its hold | 100 ns of a held cell in service after its hold |
+| droop | the rate of change of a held cell's current times the time since its hold | the drift of a held cell's hold node over one slot, from 100 ns after its hold, times the trim's gain |
 | ktc | a new draw of gm sqrt(kT/C) at each calibration of a cell | trim gm and the capacitance at G (ac) |
 | compliance | each cell's current times g(V), V its output's voltage, solved at every sample | dc sweep of one cell in service from 0 to 0.6 V at its output |
-| tail | the share of the previous step still missing at the sample, at the level of the new code | one cell stepping through its driver into the load at codes 0, 8 and 15 |
+| tail | the share of a one-code step still missing at the sample, times the step in codes | one cell stepping through its driver into the load at mid-scale |
 | handover | q(b_ret, b_leave) / T at each slot boundary, from the bit that the joining cell takes and the bit that the leaving cell carried | the four values of the two moving bits, with the drivers of the moving cells |
 | coupling | ((2k - 16) q + q0) / T on the edges where PRECAL and PRESET move CAL, and a shift of the cells in service while the bias recovers from edge 3 to edge 13 | the array steering at codes 4 and 12 while CAL moves |
 | noise | white noise with the in-band power of the output's thermal noise | .noise of the array in service with the bias and the load (without KLU), an estimate because ngspice has no periodic noise analysis |
