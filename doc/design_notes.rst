@@ -566,6 +566,8 @@ differ by at most 0.023 % of the unit current (tt, sample 1), which moves a
 level by less than 0.001 LSB. The model keeps attempt 3, whose worst case is
 the smallest and which the stream fit supports for steps of several codes,
 and the row model_agreement stays in ``signoff/pending`` with its figures.
+In CI run G (commit 60f1c75, after the bias change) it read 0.0039 to 0.0057
+LSB at ss_cold, 0.0091 to 0.0113 LSB at tt and 0.0088 to 0.0108 LSB at ff_hot.
 What remains at tt and ff_hot, where the tail is small, is 0.005 to 0.010 LSB
 and is not explained yet; point samples of the handover cycle, which the
 model books as charge over the whole period, are the next suspect.
@@ -643,3 +645,16 @@ after the leaving cell's has stopped, because the OFF path lifts the on
 switch's gate sooner than the return path lowers the returning cell's. That
 gap carried about 10 fC of the charge before the fix (steering switch
 currents, extracted).
+
+The droop figure is mostly the bias settling
+--------------------------------------------
+
+A held cell's current in the droop bench at ff_hot changes by 0.0035 % of the
+unit current over one refresh, but most of that is VBC still settling after
+the run starts (-3.5 nA between 60 and 100 ns). The hold node itself leaks at
+about -9 V/s, which is about 0.0008 % over a refresh, and the CAL moves kick
+the hold nodes by 3 to 30 uV (block runs of the model bench at ff_hot,
+extracted array). The row droop holds either way. The droop run was not
+changed; the model's droop term reads the hold node's drift from 100 ns after
+the hold instead, times the trim's gain.
+

@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification before any circuit existed, and
 concrete cases were worked through it at the worst corner. A second reading of
-the plan added three cases, and a review of the first circuit, measured on its
-schematic, added eight more. The findings below are kept with the run or test
+the plan added three cases, a review of the first circuit, measured on its
+schematic, added eight more, and a review of the drawn array and of the plan
+for the model, the sequencer and CI added nine. The findings below are kept with the run or test
 that covers each one. Where the cover is a bench that is not built yet, the
 finding stands on the pending list in ``signoff/pending`` and says so here.
 
@@ -45,11 +46,14 @@ First review
        cell at the service level, and about 60 fC went into an output every
        40 ns with a data-dependent sign.
      - high
-     - PRESET holds CAL at a replica of the service level of B (a 1/5 steering
-       switch at 1/5 of the current) from cycle 14 until the break.
-     - dac bench, which prints the worst handover charge
-       (``handover_charge_fc``); the model bench and the planted fault that
-       removes the pre-set are not built yet and are listed as pending
+     - PRESET moves CAL to a replica of the service level of B on edge 14,
+       one edge before the make. The replica now carries two calibrated unit
+       currents, and dummies on CAL take back the PRESET switch's charge
+       (design notes).
+     - model bench, which prints the handover charge of each of the four
+       values of the two moving bits (``handover_00_fc`` to
+       ``handover_11_fc``); rows sndr and sfdr; the planted fault
+       preset_left_out, which ties the PRESET switch off and fails sndr
    * - DR-4
      - Feeding back only the rounding error left clipped samples unshaped, and
        the ideal modulator gave 49 to 62 dB at -3 dBFS.
@@ -136,8 +140,10 @@ Second review
      - high
      - The model takes its cell currents before and after calibration from its
        own block runs, with the same mismatch applied in both netlists.
-     - not built yet; the rule stands in the description of the model's
-       pending entry
+     - the dac bench runs a calibration of the array alone whose deck draws
+       the same mismatch as the whole circuit, prints one cell's raw error
+       from both runs and fails when they differ by more than 0.05 % of the
+       unit current
 
 Review of the first circuit
 ---------------------------
@@ -203,10 +209,11 @@ the schematic again.
      - Not repaired in the circuit. The cellop deck gives the cost: an on
        cell's current at the top output level is 14 nA below that at 0 V at
        ff_hot, so the top level moves by 16 cells times 14 nA, 0.0018 LSB.
-       The margin stays printed (``sat_margin_service_mv``). The cost in SFDR
-       needs the model's output-impedance term, which is not built yet.
-     - rows inl and function at ff_hot (dac bench); the SFDR part stands with
-       the model in ``signoff/pending``
+       The margin stays printed (``sat_margin_service_mv``). The model's
+       compliance term, from a dc sweep of one cell to 0.6 V at its output,
+       gives the cost in SNDR (``sndr_compliance_db``).
+     - rows inl and function at ff_hot (dac bench); rows sndr and sfdr
+       (model bench)
    * - RV-5
      - CI took 80 of its 120 minutes, the nine dac runs went in two waves,
        and ``tran 20p`` fixed the largest step at 20 ps.
@@ -281,8 +288,10 @@ Icarus, yosys and OpenSTA.
      - The model subtracts the part of the previous step still missing at
        the sample instant, from a run of one cell stepping through its
        driver into the load at three output levels.
-     - row model_agreement (dac bench, ``model_error_lsb``); the dac bench
-       also prints the same comparison without the tail term
+     - row model_agreement (dac bench, ``model_error_lsb``), which the model
+       does not meet yet and which stands in ``signoff/pending`` with three
+       recorded forms of the tail (design notes); the dac bench also prints
+       the same comparison without the tail term
        (``model_error_no_tail_lsb``) and with nominal currents
        (``model_error_nominal_lsb``)
    * - AR-3

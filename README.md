@@ -128,36 +128,70 @@ Every bench of `signoff/steer.toml` that holds the array runs its extraction:
 the array drawn by `layout/steer_array.py`, extracted in Magic (capacitance
 only) with its parallel fingers merged (`make pex`). The bias, drivers, load
 and kit cells are schematics, with the wires from the array to the load and
-the clock spine estimated in steer_top. The figures below are from CI run E:
-`bash .ci/run` on a clean clone of commit f08d7d3 with an empty HOME, on this
-machine's 8 cores (three fixed-seed mismatch samples a corner for the dac
-bench). Every row passed; the run ended in SIGNOFF FAIL only because the
-planted fault sampling_switch_phase could no longer run against the drawn
-array (below). CI run F, a clean clone of commit 074560b, which changes no
-circuit and lists that fault as a miss, read the same figures and ended in
-SIGNOFF PASS for `signoff/steer_array.toml` and SIGNOFF OPEN for
-`signoff/steer.toml` (pending items only), in 53 minutes.
+the clock spine estimated in steer_top. The figures below are from CI run G:
+`bash .ci/run` on a clean clone of commit 60f1c75 with an empty HOME, on this
+machine's 8 cores, with three fixed-seed mismatch samples a corner for the dac
+and model benches. It ended in SIGNOFF PASS for `signoff/steer_array.toml` and
+SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 3411 s
+(57 minutes) of tests. The planted fault preset_left_out failed sndr as it
+should (38.4 to 43.5 dB at ff_hot and ss_cold).
 
 | Row | Limit | Circuit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| cal_error | at most 0.2 % | extracted array | 0.034 to 0.040 % | 0.034 to 0.038 % | 0.040 to 0.050 % | |
-| raw_error (printed) | none | extracted array | 0.47 to 0.65 % | 0.57 to 0.81 % | 0.42 to 0.55 % | |
-| droop | at most 0.1 % | extracted array | | | 0.0035 % | |
+| sndr | at least 50 dB | model from block runs on the extracted array | 68.8 to 69.3 dB | 65.8 to 67.5 dB | 64.7 to 65.0 dB | |
+| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.3 to 79.7 dBc | 72.3 to 73.5 dBc | 67.8 to 68.0 dBc | |
+| sndr_stretch (printed) | at least 54 dB | model | met | met | met | |
+| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0091 to 0.0113 LSB | 0.0039 to 0.0057 LSB | 0.0088 to 0.0108 LSB | |
+| cal_error | at most 0.2 % | extracted array | 0.031 to 0.046 % | 0.034 to 0.042 % | 0.033 to 0.049 % | |
+| raw_error (printed) | none | extracted array | 0.48 to 0.90 % | 0.55 to 1.08 % | 0.43 to 0.79 % | |
+| droop | at most 0.1 % | extracted array | | | 0.0036 % | |
 | settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.50 ns | 1.78 ns | 1.19 ns | 1.78 ns |
-| inl | at most 0.02 LSB | extracted array | 0.0047 to 0.0056 LSB | 0.0144 to 0.0157 LSB | 0.0082 to 0.0096 LSB | |
-| function_tt, function | at most 0.5 LSB | extracted array | 0.038 LSB | 0.049 LSB | 0.034 LSB | |
-| power | at most 10 mW | extracted array | 6.32 mW (sequencer not counted) | | | |
-| cal_loop_stability | at least 60 deg | extracted array | 79.3 deg | 81.3 deg | 79.3 deg | 77.9 deg |
+| inl | at most 0.02 LSB | extracted array | 0.0056 to 0.0072 LSB | 0.0109 to 0.0123 LSB | 0.0076 to 0.0100 LSB | |
+| function_tt, function | at most 0.5 LSB | extracted array | 0.040 LSB | 0.031 LSB | 0.035 LSB | |
+| power | at most 10 mW | extracted array | 6.44 mW (sequencer not counted) | | | |
+| cal_loop_stability | at least 60 deg | extracted array | 79.4 deg | 81.4 deg | 79.5 deg | 77.9 deg |
 | cal_startup | at most 4 refreshes | extracted array | 2 | 2 | 2 | 2 |
-| cal_headroom (own row) | at least 0 mV | extracted array | 136 mV | 126 mV | 49 mV | |
+| cal_headroom (own row) | at least 0 mV | extracted array | 134 mV | 124 mV | 51 mV | |
 | saturation_headroom (own row) | at least 50 mV | schematic of one cell and the bias | 84 mV | 75 mV | 56 mV | 90 mV |
 | hold_before_preset (own row) | at least 1 edge | sequencer | 1 edge | | | |
 | output_capacitance (steer_array.toml) | at most 400 fF | extracted array alone | | 132 fF | | |
-| sndr, sfdr, sndr_stretch, model_agreement | | | not built | | | |
 | sequencer rows | | | not built | | | |
 
+The model bench prints the handover charge of each value of the two moving
+bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run G
+they lay within -9.9 to +10.8 fC at every corner and sample (largest 10.8 fC
+for (0,0) at ss_cold), after the pre-set to the service level was mended
+(design notes, "The pre-set left CAL off the service level at the make"). Of
+the error terms applied alone, the CAL moves cost the most at ff_hot (65.7 to
+65.9 dB) and the handover at ss_cold (67.3 to 69.2 dB); the ideal stream
+gives 70.67 dB with 12 clipped samples, and the thermal noise, an estimate
+from .noise, 0.098 to 0.117 uA rms of i_diff in band.
+
+![output spectrum at ff_hot](doc/spectrum.png)
+
+The spectrum of the model's output at the worst corner and sample of CI run G
+(ff_hot, sample 3, 64.7 dB SNDR), with the largest in-band spur marked. The
+spur lies at 18.7 MHz, the image of the tone about fs/16 that the CAL moves
+of every slot make. It is drawn
+by `make spectrum SPECTRUM_CORNER=ff_hot SPECTRUM_SAMPLE=3`, which runs the
+model bench again at that corner and draws `doc/spectrum.png` with
+`python3 -m model.plots spectrum`.
+
+The model's per-code levels agree with the transistors' within 0.0039 to
+0.0057 LSB at ss_cold but miss the limit of 0.01 LSB in two samples at tt and
+one at ff_hot. The settling tail of multi-code steps is smaller per code than
+that of a one-code step, and three forms of the tail term were tried (design
+notes, "The model's tail term against the stream"); the row stands in
+`signoff/pending` with its figures. Beside it the dac bench prints
+`model_error_no_tail_lsb` (0.0051 to 0.0122 LSB) and
+`model_error_nominal_lsb`, the comparison with every cell at the mean
+current (0.0066 to 0.0127 LSB). The nominal comparison reads above the limit
+in 6 of 9 runs but not well above it, because the raw spread of 0.4 to 1.1 %
+puts only about 0.01 LSB into the ramp before calibration.
+
 INL at ss_cold used to read 0.036 to 0.038 LSB on the first extraction and
-0.018 to 0.020 LSB on the schematic. Its cause was the tail of each step at
+0.018 to 0.020 LSB on the schematic, and 0.0144 to 0.0157 LSB before the
+pre-set was mended. Its cause was the tail of each step at
 the sample instant, which the bench's stream turns into INL because the
 predecessors of its codes are not balanced; a narrower, shorter cascode with
 the same W/L took half of B's capacitance away (design notes, "INL at ss_cold
@@ -169,9 +203,10 @@ leaves saturation at the top output level at ff_hot (`sat_margin_service_mv`
 ![levels and INL at ss_cold](doc/dac_levels.png) ![cell errors at ss_cold](doc/cell_errors.png)
 
 Levels, INL and the extracted array's cell errors before and after calibration
-of the worst INL sample above (ss_cold, sample 2, extracted array; the same
-figures as in CI run E, drawn from a `signoff sim` run of the same commit), drawn by `python3 -m model.plots` from the bench's
-`levels.txt` and `cell_errors.txt` (`make dac` draws the same at tt).
+of the worst INL sample of CI run E (ss_cold, sample 2, commit f08d7d3, before
+the pre-set was mended, so 0.0157 LSB against 0.0123 LSB now), drawn by
+`python3 -m model.plots` from the bench's `levels.txt` and `cell_errors.txt`
+(`make dac` draws the same at tt).
 
 The dac bench prints beside its rows the G step when SAMP closes
 (`g_step_mv`), CAL against its calibration level before SAMP closes
@@ -199,34 +234,48 @@ the sky130A kit under `$PDK_ROOT`; gdstk draws the array (`requirements.txt`). O
 off. On a fresh machine:
 
 ```
-make dac        # installs the Python packages, runs the dac bench at tt and plots its levels and cell errors in build/
+make dac        # installs the Python packages, draws and extracts the array, runs the dac bench at tt and plots its levels and cell errors in build/
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
-`make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR. While the
+Both commands were run on fresh clones of commit 60f1c75 with an empty HOME,
+side by side: `make dac` ended with exit 0 (tt without mismatch: cal_error
+0.027 %, INL 0.0062 LSB, model_error_lsb 0.0105 LSB), and `.ci/run` is CI run
+G above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR. While the
 pending list holds rows, the run ends in SIGNOFF OPEN.
 
 ## Benches
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run | Budget |
 |---|---|---|---|---|---|---|
-| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, then a margin run of one cell and the bias | 1.23 us (491 cycles) | 9 (3 samples at 3 corners) | 31.0 to 35.4 min | 25 min |
-| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.7 to 2.8 min | 3 min |
-| power | power_mw | Whole circuit | 211 ns (80 cycles) | 1 | 7.1 min | 8 min |
-| droop | droop_pct | Array and bias | 0.76 us | 1 | 77 s | 1 min |
-| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 52 to 65 s | 1 min |
-| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 95 to 117 s | 3 min |
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 29.3 to 34.1 min | 25 min |
+| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 3.1 to 4.0 min | 3 min |
+| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.5 to 2.9 min | 3 min |
+| power | power_mw | Whole circuit | 211 ns (80 cycles) | 1 | 5.5 min | 8 min |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 61 s | 1 min |
+| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 35 to 40 s | 1 min |
+| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 66 to 76 s | 3 min |
 | headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 3 s | |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s | |
 | array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run E, with 12 workers on the 8
+CPU times are the `cpu_s` figures of CI run G, with 12 workers on the 8
 cores, every whole-circuit and array bench on the extracted array. The dac
-bench runs over its budget of 25 minutes, and droop's and calloop's runs just
-over their minute. The nine dac runs start together with the shorter ones on
-12 workers (`make signoff JOBS=12`), so that they share the cores in one
-wave; CI run E took 50 minutes in all. In CI run F the same dac runs took
-34.0 to 39.4 minutes, as the cores were shared differently.
+bench, whose block runs for the model add about 1.5 minutes, runs over its
+budget of 25 minutes, and the model bench over its 3 minutes, both while every
+core is busy; on a quieter machine the model bench took 133 s at tt
+(`signoff sim`, no mismatch, while its tail run still stepped at three
+output levels). The nine dac runs start together with
+the shorter ones on 12 workers (`make signoff JOBS=12`), so that they share
+the cores in one wave, and the fault preset_left_out reruns the model bench
+after them. CI run G took 57 minutes of tests in all.
+
+`handover`, `blocks` and `calibration` in `signoff/steer.toml` run the model's
+block runs on their own while designing (`signoff sim signoff/steer.toml
+handover --corner ss_cold --samples 0`). No row reads them, so `signoff run`
+skips them. The handover bench run this way starts every hold node at VGREF,
+so a cell's raw error enters its charges, which the model bench avoids by
+starting from its own calibration run.
 
 The whole-circuit benches give ngspice a largest step (TMAX) of 100 ps, the
 array benches 1 ns. Each was compared once with the step before (20 ps, and
