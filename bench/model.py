@@ -10,7 +10,7 @@ import cell_deck
 import handover
 import whole
 from whole import CELLS, UNIT
-from model import cell_model, modulator, streams
+from model import cell_model, modulator
 
 BOLTZMANN = 1.380649e-23
 IDEAL_SQNR_DB = 66.0
@@ -60,17 +60,16 @@ def parameters(env):
 
     # the calibration run reads its cells at mid-scale, the model takes them at 0 V
     at_read = np.interp(CELLS // 2 * np.mean(calibrated) * load, volts, ratio)
-    return cell_model.Parameters(
+    found = cell_model.Parameters(
         unit=UNIT, load=load, currents=calibrated / at_read, droop=droop, ktc=ktc,
         compliance=(volts, ratio), tail=(levels, fractions), handover=charges,
-        coupling=coupling, window=window, noise=noise_rms), {"hold_ff": capacitance * 1e15,
-                                              "gm_trim_us": gm * 1e6}
+        coupling=coupling, window=window, noise=noise_rms)
+    return found, {"hold_ff": capacitance * 1e15, "gm_trim_us": gm * 1e6}
 
 
 def main():
     env = whole.Environment()
-    codes = streams.tone_stream()
-    _, internal = modulator.loop(modulator.tone(modulator.RECORD, modulator.TONE_BIN, -3))
+    codes, internal = modulator.loop(modulator.tone(modulator.RECORD, modulator.TONE_BIN, -3))
     ideal_sqnr, _ = modulator.in_band(codes)
     if ideal_sqnr < IDEAL_SQNR_DB:
         raise SystemExit(f"the ideal stream gives {ideal_sqnr:.2f} dB SQNR, "
