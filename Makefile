@@ -39,6 +39,16 @@ picture: doc/layout.png
 doc/layout.png: build/steer_array.gds layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
+# the sequencer routed and timed by the flow bench, and a picture of its layout
+FLOW_GDS = build/flow/orfs/results/sky130hd/steer_seq/base/6_final.gds
+flow:
+	$(PYTHON) bench/flow.py
+
+seq_picture: doc/seq_layout.png
+
+doc/seq_layout.png: $(FLOW_GDS) layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
+
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
@@ -57,8 +67,15 @@ spectrum: deps all pex
 	signoff sim $(CONFIG) model --corner $(SPECTRUM_CORNER) --samples 3 -j 3
 	$(PYTHON) -m model.plots spectrum $(SPECTRUM_RUN)/spectrum.npy doc/spectrum.png
 
+# the datasheet's plots from the run folders of one whole signoff run, each at its worst
+# corner and sample
+RUN ?= build/signoff/steer
+plots: deps picture
+	$(PYTHON) -m model.plots datasheet $(RUN) doc
+
 # the shortest bench of each block at the crossed corners, once, outside CI
-CROSSED_CORNERS = ss_hot ff_cold ff_hot_low ss_cold_passive_low ff_hot_passive_high
+CROSSED_CORNERS = ss_hot ff_cold ff_hot_low ss_cold_passive_low ff_hot_passive_high \
+	sf_1v62_hot fs_1v62_hot sf_1v62_cold fs_1v62_cold sf_1v98_hot fs_1v98_hot sf_1v98_cold fs_1v98_cold
 crossed: all
 	for corner in $(CROSSED_CORNERS); do \
 		signoff sim bench/crossed.toml cellop --corner $$corner --schematic; \
@@ -82,4 +99,4 @@ test: unit signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps seq streams gmid layout pex picture dac spectrum crossed unit signoff test clean
+.PHONY: all deps seq streams gmid layout pex picture flow seq_picture dac spectrum plots crossed unit signoff test clean

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-import re
 from pathlib import Path
 
 import numpy as np
 
 import whole
 from whole import UNIT
-from model import measure
+from model import measure, netlist
 
 STEP_TIME = 150e-9
 STOP = 300e-9
@@ -18,24 +17,12 @@ OPEN_CELL = "steer_cell_open"
 TRIM_GATE = "TRIMGATE"
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = re.sub(r"\s[$;].*", "", line).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SystemExit("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def open_cell(netlist):
+def open_cell(text):
     """Copy of steer_cell whose trim gate is a node of its own, with it and G as ports."""
-    lines = logical_lines(netlist)
+    try:
+        lines = [line.text for line in netlist.logical_lines(text)]
+    except netlist.NetlistError as error:
+        raise SystemExit(str(error))
     starts = [index for index, line in enumerate(lines)
               if line.lower().split()[:2] == [".subckt", CELL]]
     if len(starts) != 1:

@@ -134,7 +134,6 @@ rclk clksrc clk 50
 vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY - 25e-12:.4e} 50p 50p 1.2n {PERIOD:.4e})
 xck0 clk 0 0 vdd vdd ck0 sky130_fd_sc_hd__clkbuf_4
 xck1 ck0 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_8
-xck2 clkd 0 0 vdd vdd clkseq sky130_fd_sc_hd__clkbuf_2
 cwck clkd 0 {CLOCK_LOAD:.4e}
 
 * drivers of cells {RETURNING}, {LEAVING} and the spare

@@ -12,9 +12,10 @@ from model import streams  # noqa: E402
 
 PERIOD = 2.5e-9
 CLOCK_DELAY = 1.0e-9
-# THERM and RST_N change 2 ns after the source edge, half way between edges of
-# the sequencer's clock, which lags the source by 0.4 to 1 ns across the corners
-THERM_OFFSET = 2.0e-9
+# THERM and RST_N change 1 ns after the source edge, the latest launch that the sequencer's
+# flow allows. Under reset SEL is THERM itself, which must then reach the drivers before
+# their next edge
+THERM_OFFSET = 1.0e-9
 SETTLED = 2.25e-9
 LATENCY = 2
 UNIT = 125e-6
@@ -94,25 +95,44 @@ def bus(name):
     return " ".join(f"{name}{cell}" for cell in range(CELLS))
 
 
+def therm_codes(codes, release):
+    """THERM by source edge for codes given by edge at the drivers.
+
+    Under reset SEL is THERM itself, one edge sooner than in service. The sequencer takes
+    SEL from its registers two edges after `release`, so the value of THERM after edge
+    release + 1 reaches the drivers on two edges, and edge release + 2 carries the code of
+    edge release + 3.
+    """
+    therm = []
+    for edge in range(len(codes) - 1):
+        ahead = LATENCY - 1 if edge <= release else LATENCY
+        if edge + ahead >= len(codes):
+            break
+        therm.append(codes[edge + ahead])
+    return therm
+
+
 def whole_circuit(env, codes, release, vectors, name, tmax):
     """Runs the whole circuit on a stream of codes given by edge at the drivers.
 
     RST_N is released so that `release` is the first edge that sees it high.
     """
     therm = env.folder / f"{name}.therm"
-    streams.write_dsource(therm, codes[LATENCY:], CLOCK_DELAY, PERIOD, THERM_OFFSET)
-    therm.write_text("0 " + " ".join(["0s"] * 16) + "\n" + therm.read_text())
+    streams.write_dsource(therm, therm_codes(codes, release), CLOCK_DELAY, PERIOD,
+                          THERM_OFFSET)
+    first = " ".join(["1s"] * codes[0] + ["0s"] * (CELLS - 1 - codes[0]))
+    therm.write_text(f"0 {first}\n" + therm.read_text())
 
     vgref = bias_point(env)
-    # hold nodes at VGREF, and every driver's state as after reset with code 0, so that
-    # no cell starts with its drain floating at VDD
+    # hold nodes at VGREF, and every driver steering code 0, the spare's too, so that no
+    # cell starts with its drain floating; the reset state reaches the outputs a clock to
+    # output after time zero, and the spare's driver lets go on the first edge
     holds = [f"v(xtop.xarr.{array_net(env, cell, 'g')})={vgref:.6f}" for cell in range(CELLS)]
     for cell in range(CELLS):
-        off = int(cell == CELLS - 1)
         inner = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1,
-                 "om": off, "omb": 1 - off, "os": 1 - off, "oq": off}
+                 "om": 0, "omb": 1, "os": 1, "oq": 0}
         holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in inner.items()]
-        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})={{vdd*{off}}}"]
+        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})=0"]
     holds = " ".join(holds)
     release_time = edge_time(release - 1) + THERM_OFFSET
     stop = edge_time(len(codes) - 1) + PERIOD
@@ -136,8 +156,16 @@ ib ibias 0 25u
 cib ibias 0 1p
 rclk clksrc clk 50
 vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY - 25e-12:.4e} 50p 50p 1.2n {PERIOD:.4e})
+* RST_N falls at once, because the event-driven logic takes a reset only on an edge
 rrst rstsrc rst_n 1k
-vrst rstsrc 0 pwl(0 0 {release_time:.4e} 0 {release_time + 50e-12:.4e} {{vdd}})
+vrst rstsrc 0 pwl(0 {{vdd}} 10p {{vdd}} 60p 0 {release_time:.4e} 0 {release_time + 50e-12:.4e} {{vdd}})
+
+* the sequencer's clock tree ahead of its logic, on a supply of its own, because the
+* sequencer's power is counted from its synthesised netlist
+vtree vtree 0 {{vdd}}
+xtree0 clk 0 0 vtree vtree tree0 sky130_fd_sc_hd__clkbuf_4
+xtree1 tree0 0 0 vtree vtree clkseq sky130_fd_sc_hd__clkbuf_8
+ctree clkseq 0 100f
 
 * stream and sequencer
 atherm [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15] therm
@@ -150,7 +178,7 @@ xseq vdd 0 clkseq rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + preset precal steer_seq_cosim
 
 * the IP and the bench capacitance
-xtop vdd 0 ibias clk outp outn clkseq
+xtop vdd 0 ibias clk outp outn
 + {bus("sel")}
 + {bus("off")}
 + {bus("calen")}

@@ -268,9 +268,67 @@ corners list (settle, cal_loop_stability, cal_startup) also reach.
      - 70.8
      - 0.0012
      - 0.20
+   * - sf_1v62_hot
+     - 96
+     - 294
+     - 142
+     - 80.8
+     - 0.00027
+     - 0.12
+   * - fs_1v62_hot
+     - 69
+     - -1.3
+     - 149
+     - 76.7
+     - 0.007
+     - 0.18
+   * - sf_1v62_cold
+     - 80
+     - 588
+     - 117
+     - 82.4
+     - 0.00038
+     - 0.05
+   * - fs_1v62_cold
+     - 65
+     - 295
+     - 122
+     - 72.7
+     - 0.0027
+     - 0.09
+   * - sf_1v98_hot
+     - 104
+     - 289
+     - 146
+     - 81.7
+     - 0.00077
+     - 0.18
+   * - fs_1v98_hot
+     - 73
+     - -5.3
+     - 153
+     - 80.3
+     - 0.011
+     - 0.23
+   * - sf_1v98_cold
+     - 89
+     - 584
+     - 121
+     - 83.1
+     - 0.0012
+     - 0.11
+   * - fs_1v98_cold
+     - 70
+     - 291
+     - 125
+     - 78.5
+     - 0.0037
+     - 0.15
 
 The figures come from the cellop, calloop, droop and driver benches of that
-run. The on steering switch leaves saturation at the top output level at
+run; the rows of sf and fs come from a later run of ``make crossed`` on the
+circuit with the mended pre-set, and the note "Skewed corners" below covers
+the cascode's figure at fs and 85 C. The on steering switch leaves saturation at the top output level at
 ff_hot_low (-143 mV) and ff_hot_passive_high (-102 mV) as at ff_hot, which
 the review's case RV-4 covers.
 
@@ -658,3 +716,66 @@ extracted array). The row droop holds either way. The droop run was not
 changed; the model's droop term reads the hold node's drift from 100 ns after
 the hold instead, times the trim's gain.
 
+
+The sequencer missed 2.5 ns at the slow corners
+-----------------------------------------------
+
+The first sequencer decoded the slot boundary from the counter and muxed the
+pointer into the mapping in the same cycle as the AND with THERM and the
+16-input OR into SEL[16]. The counter had an async-set flop, whose
+clock-to-output at ss_n40C_1v60 is 1.2 to 1.5 ns against 0.67 ns for
+dfxtp_1. Synthesised and timed with an ideal clock and a 5 % derate, the path
+arrived at 3.77 ns, -1.63 ns of setup slack at ss_n40C_1v60 and -0.88 ns at
+ss_100C_1v60. The mapping of the next cycle is now a register (``map``) loaded
+one edge ahead from the counter and the pointer, and the counter and the
+pointer take the synchronised reset synchronously, so only THERM AND the
+mapping and the OR lie before SEL and no async-set flop sits on a timed path.
+An Icarus run of the old and the new RTL side by side, 20000 cycles of random
+codes with resets at random cycles, gave the same outputs on every edge after
+the synchroniser had released (12508 edges compared).
+
+Outputs reset at once, drivers on the next edge
+-----------------------------------------------
+
+The first sequencer had no reset on its output registers, so every output was
+unknown under reset until the second clock edge (70 bits in Icarus), which the
+whole-circuit harness hid by forcing the spare's state for 10 ns. The output
+registers are now reset from the synchronised reset, which RST_N clears at
+once, to the state of slot 16. The three spare bits that come up set are
+stored inverted, so every output register is an async-reset flop. SEL cannot
+be held under reset, because cells 0 to 15 carry their own bits there and the
+dac bench reads their raw currents by toggling them, so SEL is THERM itself
+through a mux while the reset lasts. Under reset the code therefore reaches
+the drivers one edge sooner than in service, and the whole-circuit benches
+write THERM with that latency up to the edge where the sequencer takes SEL
+from its registers (``bench/whole.py``).
+
+The price is a gap at an assertion while the clock runs. RST_N clears CALEN
+of the cell under calibration at once, while its driver keeps the OFF that it
+latched until the next edge of CLKD, so the cell is off its driver and off CAL
+for the rest of that cycle. The self-checking bench found it at 46 of its 60
+random assertions (``seq.reset_path_gaps``); the other 14 fell while the spare
+calibrated or under the synchroniser. The gap cannot be closed in the RTL:
+outputs that are defined before the first edge can depend, while RST_N is low,
+only on THERM and on registers that RST_N holds at their reset value, and so
+cannot remember which cell was off its driver. A driver with a reset input
+would close it. Under reset the output carries no signal, and the first
+refresh after release calibrates every cell again, so the gap is stated in the
+datasheet and stays listed in ``signoff/pending``.
+
+Skewed corners
+--------------
+
+``make crossed`` also runs sf and fs at both ends of supply and temperature,
+with the passives low at 1.62 V and high at 1.98 V. At fs and 85 C the
+cascode of the cell under calibration leaves saturation (cellop, schematic):
+-1.3 mV at 1.62 V and -5.3 mV at 1.98 V. The pmos devices are slow and the
+nmos sink fast there, so the trim needs the largest gate drive of any corner
+(G and B at 1.00 V under calibration at 1.62 V), and the cascode, whose gate
+VBC sits one diode below the trim's source, is left with the difference. The
+trim's own margin there is 69 mV, so the two margins add up to 68 mV, and no
+setting of VBC gives both the 50 mV of the budget. Under calibration the
+impedance at B falls to 0.5 Mohm, but the calibration stays a diode
+connection, and the current shift between calibration and service of one
+cell reads 0.21 % and 0.11 %, within the 0.12 to 0.31 % of the other skewed
+corners. The datasheet states the case in its operating conditions.

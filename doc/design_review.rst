@@ -226,7 +226,8 @@ the schematic again.
        minutes of CPU (six runs on the 8 cores, ``signoff sim``) against its
        budget of 25; the settle bench took 105 to 151 s, within its 3
        minutes. The dac bench stays over its budget.
-     - the README's bench table, from the CI run
+     - the README's bench table, with the wall time and the CPU time of
+       every bench in CI run H
    * - RV-6
      - The table above said the stream holds 16 samples of every code.
      - low
@@ -278,8 +279,12 @@ Icarus, yosys and OpenSTA.
      - The mapping becomes a register loaded one edge ahead, the counter and
        the pointer take the synchronised reset synchronously, and the flow is
        timed at both temperature ends.
-     - not built yet: the sequencer's flow and its rows
-       (``sequencer_setup``, ``sequencer_hold``) stand in ``signoff/pending``
+     - rows sequencer_period, sequencer_setup, sequencer_hold and
+       sequencer_route (flow bench: the routed sequencer timed alone at
+       ss_n40C_1v60 and ss_100C_1v60 for setup and ff_n40C_1v95 and
+       ff_100C_1v95 for hold) in CI run H; the sequencer's clock is also
+       taken from CLK instead of CLKD (design notes, "The sequencer missed
+       2.5 ns at the slow corners")
    * - AR-2
      - No model term remembered the previous code, while the dac bench's
        stream leaves 0.012 to 0.013 LSB of the step's tail in its levels at
@@ -313,8 +318,12 @@ Icarus, yosys and OpenSTA.
      - medium
      - Rules edge by edge from the handover table, outputs reset
        asynchronously to slot 16, and a reset case before any clock edge.
-     - not built yet: ``sequencer_bench`` and ``sequencer_reset`` stand in
-       ``signoff/pending``
+     - rows sequencer_bench and sequencer_reset (seq bench: the
+       self-checking bench with its reference model, and the Icarus reset
+       test) in CI run H; the planted fault sampling_window_late fails
+       sequencer_bench. The gap that an assertion while the clock runs
+       leaves (``seq.reset_path_gaps``) stands in ``signoff/pending``
+       (design notes, "Outputs reset at once, drivers on the next edge")
    * - AR-5
      - Each cell's B has about 3.0 fF of extracted wiring to CAL, and the
        pre-sets move CAL by 0.3 to 0.55 V at edges 2 and 14, so every cell in
@@ -332,7 +341,8 @@ Icarus, yosys and OpenSTA.
      - medium
      - Budgets restated from measurement, and the wall time and each bench's
        CPU time recorded in the README.
-     - the README's bench table, from the CI run
+     - the README's bench table, with the wall time and the CPU time of
+       every bench in CI run H
    * - AR-7
      - At a skewed corner outside the locked three, the on switch is 195 mV
        out of saturation at the top output level, so one small-signal
@@ -354,7 +364,10 @@ Icarus, yosys and OpenSTA.
        85 C, passives low) the cascode under calibration is 1 mV out of
        saturation.
      - medium
-     - The crossed-corner run is to cover the skewed process corners at both
+     - The crossed-corner run covers the skewed process corners at both
        ends of supply and temperature.
-     - not built yet: stands with the sequencer's items in
-       ``signoff/pending``
+     - ``make crossed`` (sf and fs at 1.62 V and 1.98 V, -40 C and 85 C),
+       its table in the design notes; the cascode under calibration stays
+       1.3 to 5.3 mV out of saturation at fs and 85 C, which no bias setting
+       mends without taking the trim's margin, and which the datasheet
+       states in its operating conditions

@@ -5,6 +5,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.netlist import NetlistError, logical_lines  # noqa: E402
+
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 JUNCTION = ("ad", "pd", "as", "ps")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?([a-zA-Z]*)")
@@ -40,19 +44,6 @@ class Netlist:
     tail: str
 
 
-def logical_lines(text, where):
-    lines = []
-    for row, raw in enumerate(text.splitlines(), 1):
-        line = raw.rstrip()
-        if line.startswith("+"):
-            if not lines or lines[-1][1].startswith("*"):
-                raise Garbled(f"{where}:{row}: continuation without a line to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        elif line.strip():
-            lines.append((row, line))
-    return lines
-
-
 def parse_element(line, where):
     words = line.split()
     name = words[0]
@@ -80,8 +71,12 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise Garbled(f"{path}: no such netlist")
+    try:
+        lines = logical_lines(path.read_text(), path, comments=True)
+    except NetlistError as error:
+        raise Garbled(str(error)) from None
     head, subckt, elements, tail = [], None, [], None
-    for row, line in logical_lines(path.read_text(), path):
+    for row, line in lines:
         where = f"{path}:{row}"
         word = line.split()[0].lower()
         if tail is not None:

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.netlist import logical_lines  # noqa: E402
+
 CELLS = 17
 SPARE = 16
 GRID = 0.005
@@ -57,15 +61,8 @@ def size(text):
 
 
 def read_devices(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        raw = raw.split("$")[0].rstrip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw and not raw.startswith("*"):
-            lines.append(raw)
     devices, inside = {}, False
-    for line in lines:
+    for _, line in logical_lines(path.read_text(), path):
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = words[1].lower() == "steer_cell"

@@ -1,5 +1,12 @@
-"""Plots of a dac or model bench run: python3 -m model.plots levels|cells|spectrum FILE PNG."""
+"""Plots of bench runs.
+
+python3 -m model.plots levels|cells|spectrum|terms|convergence FILE PNG draws one plot, and
+python3 -m model.plots datasheet RUN DOC draws the datasheet's plots from the run folders of
+one signoff run (RUN/spec/BENCH/CORNER_sample_N), each from its worst corner and sample.
+"""
 import argparse
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -72,9 +79,98 @@ def spectrum(path, axes_of):
     return figure, f"SNDR {sndr:.2f} dB, SFDR {sfdr:.2f} dBc"
 
 
+TERMS = ["static", "droop", "ktc", "compliance", "tail", "handover", "coupling", "noise"]
+
+
+def figures(path):
+    """name = number lines of a bench's log."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def terms(path, axes_of):
+    found = figures(path)
+    missing = [term for term in TERMS if f"sndr_{term}_db" not in found]
+    if missing or "sndr_db" not in found or "ideal_sqnr_db" not in found:
+        raise SystemExit(f"{path}: no SNDR for {', '.join(missing) or 'the whole model'}")
+    values = [found[f"sndr_{term}_db"] for term in TERMS]
+
+    figure, axis = axes_of(figsize=(5, 3))
+    axis.barh(TERMS + ["all"], values + [found["sndr_db"]], color="tab:blue")
+    axis.axvline(found["ideal_sqnr_db"], color="gray", linestyle="--", linewidth=0.8)
+    axis.axvline(60, color="tab:red", linewidth=0.8)
+    axis.set_xlim(55, 75)
+    axis.invert_yaxis()
+    axis.set_xlabel("in-band SNDR with this term alone (dB)")
+    return figure, f"SNDR {found['sndr_db']:.2f} dB with every term"
+
+
+def convergence(path, axes_of):
+    runs = {}
+    for line in Path(path).read_text().splitlines():
+        rail, _, values = line.partition(": ")
+        runs[rail] = np.array([float(value) for value in values.split(":")[1].split()])
+    if set(runs) != {"vdd", "vss"}:
+        raise SystemExit(f"{path}: expected the start-ups from vdd and vss")
+
+    figure, axis = axes_of(figsize=(5, 3))
+    for rail, currents in runs.items():
+        refreshes = np.arange(1, len(currents))
+        error = 100 * np.abs(currents[:-1] - currents[-1]) / currents[-1]
+        axis.semilogy(refreshes, np.maximum(error, 1e-5), "o-", label=f"hold node from {rail}")
+    # the start-up bench's tolerance, 0.2 % of the unit current
+    axis.axhline(0.2, color="gray", linewidth=0.8)
+    axis.set_xticks(refreshes)
+    axis.set_xlabel(f"refresh after reset (against refresh {len(currents)})")
+    axis.set_ylabel("|cell current - final| (%)")
+    axis.legend(fontsize=8)
+    first = max(abs(currents[0] - currents[-1]) / currents[-1] for currents in runs.values())
+    return figure, f"first refresh within {100 * first:.3f} % of the final current"
+
+
+def worst(run, bench, figure, pick):
+    """The run folder of a bench whose figure is the worst, with its value."""
+    found = []
+    for log in sorted(Path(run, "spec", bench).glob("*/command.log")):
+        values = figures(log)
+        if figure in values:
+            found.append((values[figure], log.parent))
+    if not found:
+        raise SystemExit(f"{run}: no {bench} run printed {figure}")
+    return pick(found, key=lambda item: item[0])
+
+
+def save(plot, data, png, plt):
+    figure, summary = plot(data, plt.subplots)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+    plt.close(figure)
+    print(f"{summary}, plot in {png}")
+
+
+def datasheet(run, doc, plt):
+    doc = Path(doc)
+    _, model = worst(run, "model", "sndr_db", min)
+    _, dac = worst(run, "dac", "inl_lsb", max)
+    _, cells_run = worst(run, "dac", "cal_error_pct", max)
+    print(f"worst runs: {model.name} (model), {dac.name} (dac, INL), "
+          f"{cells_run.name} (dac, cell error)")
+    save(spectrum, model / "spectrum.npy", doc / "spectrum.png", plt)
+    save(terms, model / "command.log", doc / "terms.png", plt)
+    save(levels, dac / "levels.txt", doc / "dac_levels.png", plt)
+    save(cells, cells_run / "cell_errors.txt", doc / "cell_errors.png", plt)
+    save(convergence, Path(run, "spec", "startup", "tt", "startup.txt"),
+         doc / "convergence.png", plt)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.plots")
-    parser.add_argument("kind", choices=["levels", "cells", "spectrum"])
+    parser.add_argument("kind", choices=["levels", "cells", "spectrum", "terms", "convergence",
+                                         "datasheet"])
     parser.add_argument("data")
     parser.add_argument("png")
     arguments = parser.parse_args()
@@ -83,11 +179,12 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    plot = {"levels": levels, "cells": cells, "spectrum": spectrum}[arguments.kind]
-    figure, summary = plot(arguments.data, plt.subplots)
-    figure.tight_layout()
-    figure.savefig(arguments.png, dpi=80)
-    print(f"{summary}, plot in {arguments.png}")
+    if arguments.kind == "datasheet":
+        datasheet(arguments.data, arguments.png, plt)
+        return
+    plot = {"levels": levels, "cells": cells, "spectrum": spectrum, "terms": terms,
+            "convergence": convergence}[arguments.kind]
+    save(plot, arguments.data, arguments.png, plt)
 
 
 if __name__ == "__main__":

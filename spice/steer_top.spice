@@ -1,6 +1,6 @@
 * steer_top
 
-.subckt steer_top VDD VSS IBIAS CLK OUTP OUTN CLKSEQ
+.subckt steer_top VDD VSS IBIAS CLK OUTP OUTN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
 + OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7 OFF8 OFF9 OFF10 OFF11 OFF12 OFF13 OFF14 OFF15 OFF16
 + CALEN0 CALEN1 CALEN2 CALEN3 CALEN4 CALEN5 CALEN6 CALEN7 CALEN8 CALEN9 CALEN10 CALEN11 CALEN12 CALEN13 CALEN14 CALEN15 CALEN16
@@ -17,11 +17,12 @@ xarr VDD VSS IBIAS VBC VGREF CAL OUTP OUTN
 xbias VDD VSS IBIAS VBC VGREF CAL PR PQ steer_bias
 xload OUTP OUTN VSS steer_load
 
-* clock buffers, the sequencer is clocked after the drivers so that its outputs
-* change well after the drivers have latched (hold at ss_cold)
+* clock buffers of the drivers. The sequencer takes CLK itself into the root of its own
+* tree, so that it reaches its flops about when CLKD reaches the drivers; clocked from CLKD
+* through a clkbuf_2 it lagged them by 1.4 ns at ss_n40C_1v60, and its outputs missed the
+* drivers' next edge
 xck0 CLK VSS VSS VDD VDD CK0 sky130_fd_sc_hd__clkbuf_4
 xck1 CK0 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_8
-xck2 CLKD VSS VSS VDD VDD CLKSEQ sky130_fd_sc_hd__clkbuf_2
 
 * sequencer outputs into the drivers and cells
 xbs0 SEL0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_1

@@ -1,0 +1,244 @@
+amity-steer
+===========
+
+amity-steer is the 4-bit current-steering back end of a 400 MS/s delta-sigma
+transmit DAC on SKY130. Sixteen unary PMOS cells and one spare turn a
+thermometer code into a differential current of 2 mA full scale (125 uA a
+cell) into an on-chip load of 200 ohm per side. The cells are calibrated
+continuously. Every 16 clock cycles one cell leaves service, is
+diode-connected through its cascode with a 125 uA reference sunk from it, and
+holds its trim gate on a MIM capacitor, while the spare carries its bit. A
+full refresh of the 17 cells takes 680 ns. The IP is meant for a delta-sigma
+modulator of 17 levels at an oversampling ratio of 8, with a signal band of
+25 MHz.
+
+Block diagram
+-------------
+
+::
+
+   IBIAS 25 uA --> steer_bias --VBC VGREF-------------------------------------+
+                      +-- CAL: reference sink, PRESET to VSERV, PRECAL to VGCAL --+
+   THERM[15:0] --> steer_seq --SEL OFF--> buf_1 --> steer_driver x17 --DP DN--> steer_array --OUTP OUTN--> steer_load
+   CLK --> clkbuf_4, clkbuf_8 --CLKD--------------^   CALEN SAMP (buf_1), PRESET PRECAL --^   (2 x 200 ohm)
+                                  +-- clkbuf_2 --CLKSEQ--> steer_seq
+   RST_N --> steer_seq
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - steer_bias
+     - Cascoded mirror from IBIAS, the cascode gate VBC, the reference sink on
+       CAL, the replica VGREF of a cell under calibration, the replica VGCAL of
+       CAL under calibration, the replica VSERV of B in service, and the PRESET
+       and PRECAL switches that move CAL between them
+   * - steer_cell
+     - Main source, trim, cascode, steering pair, calibration switch, guarded
+       sampling switch, 0.65 pF hold capacitor at the trim gate G
+   * - steer_array
+     - The 17 cells drawn common-centroid with dummies (431 x 103 um)
+   * - steer_driver
+     - Clocked latch on CLKD with low-crossing outputs; OFF turns both
+       steering switches off
+   * - steer_load
+     - res_high_po, 200 ohm a side
+   * - steer_seq
+     - Synthesised sequencer on sky130_fd_sc_hd: slot counter, pointer of the
+       cell under calibration, remapping through the spare, switch phases
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IBIAS
+     - input
+     - 25 uA sunk from the IP through a source impedance
+   * - CLK
+     - input
+     - 400 MHz sample clock
+   * - RST_N
+     - input
+     - Reset of the sequencer, active low, asserted asynchronously and
+       released on the second rising edge of CLK
+   * - THERM[15:0]
+     - input
+     - Thermometer code (0 to 16 ones), launched on the rising edge of CLK
+   * - OUTP, OUTN
+     - output
+     - Differential current into the on-chip loads; 1 pF of external
+       capacitance a side is assumed
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     -
+   * - Junction temperature
+     - -40 to 85 C
+     -
+   * - Clock CLK
+     - 400 MHz
+     - every control of the sequencer changes on the rising edge
+   * - IBIAS
+     - 25 uA
+     - sets the unit current (125 uA) through the bias mirror
+   * - Load capacitance
+     - 1 pF a side
+     - the settling figures assume it
+   * - THERM valid after CLK rising
+     - THERM_TIMING
+     - from the sequencer's flow, see Timing
+
+The locked corners of the electrical table are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+85 C, passives low), with ss_hot (ss, 1.62 V, 85 C, passives high) for the
+settling, loop and headroom rows. The crossings of the ranges outside them,
+skewed process included, were run once on the schematic (``make crossed``,
+design notes, "Crossed corners"). At the fs corner and 85 C, the cascode of
+the cell under calibration leaves saturation (CROSSED_FS). The
+calibration loop stays a diode connection, and the current shift between
+calibration and service of one cell stays in line with the other corners
+(cellop, schematic), but the margin budget of 50 mV is not met there.
+
+Operation
+---------
+
+Rotation
+~~~~~~~~
+
+The pointer P names the cell under calibration and steps through 0, 1, ...,
+16, one slot of 16 cycles each. Thermometer bit j is carried by cell j, except
+that the spare (cell 16) carries bit P while cell P calibrates. In slot 16 the
+spare calibrates and every bit is carried by its own cell. At each slot
+boundary exactly two bits move, both through the spare.
+
+The sequencer registers SEL and OFF one edge ahead of the drivers, which
+retime them on CLKD. CALEN, SAMP, PRESET and PRECAL act on the cells and the
+bias directly. In service the code on THERM reaches the drivers on the second
+rising edge of CLK after it is launched. Edges are counted at the drivers,
+within the slot of the cell P under calibration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Edge
+     - Event
+   * - 15 of slot P-1
+     - CALEN of P closes while P still steers (make), PRESET lets go
+   * - 0
+     - P's driver turns both switches off, the spare takes bit P, P-1 returns
+       with its own bit
+   * - 1
+     - CALEN of P-1 opens (break)
+   * - 2
+     - PRECAL moves CAL to VGCAL, the level of CAL under calibration
+   * - 3
+     - PRECAL lets go and SAMP of P closes
+   * - 13
+     - SAMP of P opens and G is held
+   * - 14
+     - PRESET moves CAL to VSERV, the service level of B
+
+CAL always holds at least one cell, two from the make to the break, and no
+cell is ever off its driver and off CAL at once. The window from edge 3 to
+edge 13 is 25 ns. Because CAL is pre-set to the service level before the make,
+the make moves only the cell-to-cell spread of that level. The charge that
+still reaches the outputs at each boundary (the handover glitch) follows the
+sign of the bit that moves, and the model counts it.
+
+Reset
+~~~~~
+
+While RST_N is low the sequencer is in the calibration state of slot 16: the
+spare is off its driver, on CAL, with its sampling switch closed, cells 0 to
+15 carry their own bits, and neither pre-set acts. RST_N clears the
+synchronised reset at once, and every output register is reset from it, so
+the outputs are defined before the first clock edge. Under reset SEL is THERM
+itself, so the code reaches the drivers one edge sooner than in service. The
+reset is released on the second rising edge of CLK after RST_N rises, and the
+sequencer then enters slot 0 through the ordinary handover, 15 edges later.
+The first refresh after release calibrates every cell (see the convergence
+plot).
+
+Asserting RST_N while the sequencer runs moves CALEN and SAMP to the reset
+state at once, while the drivers take OFF and SEL on the next edge of CLKD.
+The cell under calibration is then off its driver and off CAL for the rest of
+that cycle, at most 2.5 ns. Its current is restored on that edge, and the next
+refresh calibrates it again.
+
+Sequencer
+---------
+
+steer_seq is synthesised and routed on sky130_fd_sc_hd by the stock
+OpenROAD flow (bench flow). It holds a one-hot ring for the cycle of the slot,
+the one-hot pointer of the cell under calibration, the mapping of the next
+cycle as a register loaded one edge ahead, and the output registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Register
+     - Contents
+   * - cycle[15:0]
+     - Cycle of the slot, one-hot, reset synchronously to cycle 2
+   * - pointer[16:0]
+     - Cell under calibration, one-hot, reset synchronously to the spare
+   * - map[16:0]
+     - Cell whose bit the spare carries after the next edge, the cell under
+       calibration or, from the make on, the next one
+   * - cells_q, spare_q
+     - THERM through the mapping; the spare's bit is kept as two halves of
+       its OR
+   * - off, calen, samp, preset, precal
+     - Switch phases, reset at once by RST_N to the state of slot 16
+   * - running, registered
+     - Reset synchroniser, and the select of SEL between THERM (under reset)
+       and the registers
+
+The clock pin of the sequencer is CLK itself, with the flow's tree behind it,
+so the flops are clocked about when CLKD reaches the drivers. The outputs
+must reach the drivers, through their kit buffers, before the next edge of
+CLKD less the drivers' setup (358 ps at ss_cold, driver bench), and must not
+reach them before that edge plus the drivers' hold. THERM is timed against
+CLK at the IP's pin. The flow is timed with a 2.5 ns clock and a 5 % derate,
+one corner at a time on the routed block with its extracted parasitics.
+
+SEQ_TIMING_TABLE
+
+The select of the SEL muxes changes once, two edges after the reset releases,
+and is given two cycles (a multicycle path), so a late select can let the
+next code into the drivers' first edge after the release.
+
+The sequencer draws SEQ_POWER of the POWER_TOTAL in the power row (tt,
+400 MS/s), from its synthesised netlist on the kit's cells (power bench).
+
+Electrical characteristics
+--------------------------
+
+ELECTRICAL_INTRO
+
+.. include:: electrical.rst
+
+PLOTS

@@ -47,8 +47,13 @@ slot of the cell P under calibration.
 The window from edge 3 to edge 13 is 10 cycles (25 ns). PRESET holds CAL only
 on the edge before the make, so that CAL does not tie the drain of a steering
 cell to VSERV, whose level misses the cell's own by up to 34 mV at the ends of
-the output range. Reset puts the sequencer in slot 16 with the spare on CAL,
-and release enters slot 0 through the ordinary handover.
+the output range. RST_N puts every output at once in the state of slot 16,
+with the spare off its driver, on CAL and sampling, and cells 0 to 15 on their
+own bits; under reset SEL is THERM itself, one edge sooner than in service.
+Release enters slot 0 through the ordinary handover. An assertion while the
+clock runs leaves the cell under calibration without a current path until the
+drivers' next edge (design notes, "Outputs reset at once, drivers on the next
+edge"). The datasheet, `doc/datasheet.rst`, describes the IP as a whole.
 
 ## Cell-error model
 
@@ -288,11 +293,34 @@ machine, 367 s with 100 ps in CI run C). The power bench then ran 100 cycles;
 with 80 it read 6.319 against 6.326 mW on the extraction at tt.
 
 The whole-circuit benches run the sequencer's RTL in Icarus through d_cosim,
-with bridge edges of 100 ps and a clock-to-output of 250 ps, and buffer its
-outputs with kit standard cells before the drivers and cells. The power bench
-counts the supply current of the analog blocks, the drivers and the kit
-buffers. The sequencer's own power is not yet counted, because it still runs
-as RTL and not as a synthesised netlist.
+clocked through two kit clock buffers that stand for its clock tree (on a
+supply of their own), with a clock-to-output of 400 ps and bridge edges of
+100 ps, and buffer its outputs with kit standard cells before the drivers and
+cells. Under reset SEL is THERM itself, one edge sooner than in service, and
+the benches write THERM with that latency up to the edge where the sequencer
+takes SEL from its registers. The power bench counts the supply current of the
+analog blocks, the drivers and the kit buffers in the whole circuit, and then
+adds the sequencer's own (`sequencer_mw`): `bench/sequencer.py` synthesises
+`rtl/steer_seq.sv` with yosys onto the kit's tt Liberty in the run's folder
+(the flow's dont_use cells left out), writes it as calls of the kit's cell
+netlists with a clock tree of a clkbuf_8 trunk and clkbuf_4 leaves, and runs
+it in ngspice on the same THERM stream and reset, each output driving the kit
+buffer that loads it in steer_top with an estimate of the driver's or the
+array's input capacitance. Its supply is averaged over 32 clock periods from
+edge 20. Wires inside the sequencer carry no load and the kit's cell netlists
+give no junction areas, so the figure is likely low.
+
+The sequencer's own benches need no analog corner. `bench/seq.py` (bench seq)
+runs the self-checking testbench `tests/seq/steer_seq_tb.sv`, whose reference
+model follows the handover table edge by edge, and the reset test
+`tests/seq/steer_seq_reset_tb.sv` in Icarus, and lints the RTL in Verilator.
+`bench/flow.py` (bench flow) runs the RTL through OpenROAD-flow-scripts on
+sky130hd with `flow/config.mk` and `flow/steer_seq.sdc`, and times the routed
+block one Liberty corner at a time with its extracted parasitics
+(`flow/timing.tcl`). The SDC takes the delays of the kit cells around the
+sequencer in steer_top from `flow/boundary_delays.tcl`, written by
+`flow/boundary.tcl` in OpenSTA. `make flow` runs it alone, and `make
+seq_picture` draws the routed block.
 
 `bench/driver.spice` (the driver's delays, crossing, setup and hold) and
 `bench/cellop.spice` (operating points, saturation margins, the impedance at
