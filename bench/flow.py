@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -109,6 +110,8 @@ def main():
     earliest = max(table[c]["therm_launch_min"] - slacks[c]["therm_hold"] for c in HOLD_CORNERS)
     print(f"therm_latest_ns = {latest:.3f}")
     print(f"therm_earliest_ns = {earliest:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -122,6 +123,8 @@ def main():
     # RST_N clears CALEN at once while the drivers keep OFF until their next edge, so the
     # cell under calibration can lose its current path for part of a cycle
     print(f"reset_path_gaps = {rules['reset_path'][1]}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -734,6 +734,47 @@ An Icarus run of the old and the new RTL side by side, 20000 cycles of random
 codes with resets at random cycles, gave the same outputs on every edge after
 the synchroniser had released (12508 edges compared).
 
+The first routed flow (bench flow) still missed by 2.31 ns at ss_n40C_1v60.
+The sequencer was clocked from CLKD through a clkbuf_2, and its own tree added
+0.8 ns, so its flops were clocked 1.4 ns after the drivers latched, while the
+outputs still had to reach the drivers, through a buf_1 of 0.54 ns, 0.36 ns
+before their next edge. These steps followed, each timed on the routed block
+at ss_n40C_1v60:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15 15
+
+   * - Change
+     - Setup slack, ns
+     - Worst path
+   * - First routed flow
+     - -2.31
+     - the SEL mux to sel[5]
+   * - Sequencer's clock from CLK through its clkbuf_2
+     - -1.32
+     - the SEL mux's select
+   * - CLK itself into the sequencer's tree, the select of the SEL mux given two
+       cycles, no reset on the SEL registers
+     - -0.24
+     - THERM to the spare's bit, behind a hold buffer
+   * - The flow's session held to each corner's own latency of CLKD, the
+       mapping's select registered
+     - -0.15
+     - the 16-input OR of the spare's bit
+   * - One-hot ring for the cycle, the spare's OR split over two registers
+     - -0.42
+     - the synchronous reset of 40 registers from the synchroniser
+   * - Those registers reset with the outputs, bits that come up set inverted
+     - -0.62
+     - a 10-input decode of the ring into the sampling window
+   * - Sampling window set and cleared by single bits of the ring
+     - FLOW_LAST
+     - FLOW_LAST_PATH
+
+Each step was checked against the first RTL in Icarus as above, and by the
+self-checking bench.
+
 Outputs reset at once, drivers on the next edge
 -----------------------------------------------
 

@@ -12,6 +12,9 @@ export SDC_FILE = $(STEER_SDC)
 export ABC_CLOCK_PERIOD_IN_PS = 600
 
 export CORE_UTILIZATION = 30
+# pins kept clear of the rails at the core edge, which met2 and met3 pins touched at the
+# default margin
+export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 export TNS_END_PERCENT = 100
 

@@ -63,8 +63,9 @@ module steer_seq (
             map_x    <= (turn ? following : pointer) ^ SPARE;
             turn     <= |cycle[14:12];
             last     <= cycle[14];
-            // SAMP of the cell under calibration is closed for cycles 3 to 12
-            window_n <= ~|cycle[10:1];
+            // SAMP of the cell under calibration is closed for cycles 3 to 12; the flag is set
+            // and cleared rather than decoded from ten bits of the ring
+            window_n <= ~(cycle[1] | window & ~cycle[11]);
         end
 
     assign cycle   = cycle_x ^ RESET_CYCLE;
