@@ -47,7 +47,7 @@ flow:
 seq_picture: doc/seq_layout.png
 
 doc/seq_layout.png: $(FLOW_GDS) layout/picture.py
-	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=500 -r layout/picture.py
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

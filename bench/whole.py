@@ -124,15 +124,15 @@ def whole_circuit(env, codes, release, vectors, name, tmax):
     therm.write_text(f"0 {first}\n" + therm.read_text())
 
     vgref = bias_point(env)
-    # hold nodes at VGREF, and every driver steering code 0, the spare's too, so that no
-    # cell starts with its drain floating; the reset state reaches the outputs a clock to
-    # output after time zero, and the spare's driver lets go on the first edge
+    # hold nodes at VGREF, and every driver's state as after reset with code 0, so that
+    # no cell starts with its drain floating at VDD
     holds = [f"v(xtop.xarr.{array_net(env, cell, 'g')})={vgref:.6f}" for cell in range(CELLS)]
     for cell in range(CELLS):
+        off = int(cell == CELLS - 1)
         inner = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1,
-                 "om": 0, "omb": 1, "os": 1, "oq": 0}
+                 "om": off, "omb": 1 - off, "os": 1 - off, "oq": off}
         holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in inner.items()]
-        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})=0"]
+        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})={{vdd*{off}}}"]
     holds = " ".join(holds)
     release_time = edge_time(release - 1) + THERM_OFFSET
     stop = edge_time(len(codes) - 1) + PERIOD
@@ -156,7 +156,7 @@ ib ibias 0 25u
 cib ibias 0 1p
 rclk clksrc clk 50
 vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY - 25e-12:.4e} 50p 50p 1.2n {PERIOD:.4e})
-* RST_N falls at once, because the event-driven logic takes a reset only on an edge
+* RST_N falls just after time zero, because the logic takes a reset only on an edge
 rrst rstsrc rst_n 1k
 vrst rstsrc 0 pwl(0 {{vdd}} 10p {{vdd}} 60p 0 {release_time:.4e} 0 {release_time + 50e-12:.4e} {{vdd}})
 

@@ -115,7 +115,9 @@ The locked corners of the electrical table are tt (1.8 V, 27 C), ss_cold
 settling, loop and headroom rows. The crossings of the ranges outside them,
 skewed process included, were run once on the schematic (``make crossed``,
 design notes, "Crossed corners"). At the fs corner and 85 C, the cascode of
-the cell under calibration leaves saturation (CROSSED_FS). The
+the cell under calibration leaves saturation, by 1.3 mV at 1.62 V and by
+5.3 mV at 1.98 V (cellop, schematic, passives low at 1.62 V and high at
+1.98 V). The
 calibration loop stays a diode connection, and the current shift between
 calibration and service of one cell stays in line with the other corners
 (cellop, schematic), but the margin budget of 50 mV is not met there.

@@ -789,7 +789,13 @@ dac bench reads their raw currents by toggling them, so SEL is THERM itself
 through a mux while the reset lasts. Under reset the code therefore reaches
 the drivers one edge sooner than in service, and the whole-circuit benches
 write THERM with that latency up to the edge where the sequencer takes SEL
-from its registers (``bench/whole.py``).
+from its registers (``bench/whole.py``). Icarus takes the asynchronous reset
+only on an edge of RST_N, so the whole-circuit benches give it one just after
+time zero and hold the spare's three bits at their reset level until the
+logic's first outputs, 0.5 ns later. Without that, the operating point left
+CAL with no cell, the spare's hold node fell by 0.35 V when it joined, the
+replica of VGCAL took 100 ns to recover, and the raw cell errors of a run
+without mismatch read up to 1.1 % in place of 0.02 %.
 
 The price is a gap at an assertion while the clock runs. RST_N clears CALEN
 of the cell under calibration at once, while its driver keeps the OFF that it

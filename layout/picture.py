@@ -1,9 +1,9 @@
-# run as: klayout -zz -rd gds=GDS -rd png=PNG -r layout/picture.py
+# run as: klayout -zz -rd gds=GDS -rd png=PNG [-rd width=PIXELS] -r layout/picture.py
 import os
 
 import pya
 
-WIDTH = 1400
+WIDTH = int(globals().get("width", 1400))
 MARGIN = 2.0
 
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
