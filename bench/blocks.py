@@ -12,7 +12,7 @@ import droop
 import whole
 from array_deck import PRECAL_RISE, PRESET_RISE, SAMPLE_OPEN, at
 from whole import CELLS, CLOCK_DELAY, PERIOD, SETTLED, SLOT, UNIT, edge_time
-from model import measure
+from model import measure, netlist
 
 BOLTZMANN = 1.380649e-23
 LOAD = 200.0
@@ -224,7 +224,10 @@ def held_array(env):
     """Copy of steer_array with the hold node of every cell as an extra port, G0 to G16."""
     text = Path(env.netlist).read_text()
     if whole.array_drawn(env):
-        lines = calloop.logical_lines(text)
+        try:
+            lines = [line.text for line in netlist.logical_lines(text)]
+        except netlist.NetlistError as error:
+            raise SystemExit(str(error))
         starts = [index for index, line in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", "steer_array"]]
         if len(starts) != 1:

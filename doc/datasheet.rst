@@ -239,8 +239,53 @@ The sequencer draws SEQ_POWER of the POWER_TOTAL in the power row (tt,
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_INTRO
+Every figure below comes from CI_RUN. The whole-circuit rows simulate the
+drawn array as extracted (capacitance only) with the schematics of the bias,
+drivers and load and the kit's cells, at tt, ss_cold and ff_hot with three
+fixed-seed mismatch samples where the row asks for them; SNDR and SFDR come
+from the cell-error model, whose parameters come from block runs of the same
+extracted array at the same corner and sample. The sequencer's rows come from
+its RTL (seq bench) and from its routed layout (flow bench). Min and max are
+over every corner and sample of the row; typical is the median at tt. The
+table is written by ``python3 -m model.datasheet`` from the run's folders.
 
 .. include:: electrical.rst
 
-PLOTS
+Plots
+-----
+
+Each plot is drawn by ``make plots RUN=build/signoff/steer`` from the run
+folders of CI_RUN, at the worst corner and sample of its row.
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model at the worst corner and sample for SNDR, with
+   the largest in-band spur marked.
+
+.. figure:: terms.png
+
+   In-band SNDR that each error term of the model leaves alone, against the
+   ideal modulator (dashed) and the limit of 50 dB (red).
+
+.. figure:: dac_levels.png
+
+   Settled levels of the uniform stream and INL per code, at the worst corner
+   and sample for INL.
+
+.. figure:: cell_errors.png
+
+   Cell errors before and after calibration, at the worst corner and sample
+   for the calibrated error.
+
+.. figure:: convergence.png
+
+   Current of a cell after each refresh from reset, with its hold node
+   starting at either rail (startup bench, tt).
+
+.. figure:: layout.png
+
+   The drawn array (``make picture``).
+
+.. figure:: seq_layout.png
+
+   The routed sequencer (``make seq_picture``).

@@ -102,8 +102,9 @@ def terms(path, axes_of):
     figure, axis = axes_of(figsize=(5, 3))
     axis.barh(TERMS + ["all"], values + [found["sndr_db"]], color="tab:blue")
     axis.axvline(found["ideal_sqnr_db"], color="gray", linestyle="--", linewidth=0.8)
-    axis.axvline(60, color="tab:red", linewidth=0.8)
-    axis.set_xlim(55, 75)
+    # the specification's limit
+    axis.axvline(50, color="tab:red", linewidth=0.8)
+    axis.set_xlim(45, 75)
     axis.invert_yaxis()
     axis.set_xlabel("in-band SNDR with this term alone (dB)")
     return figure, f"SNDR {found['sndr_db']:.2f} dB with every term"
