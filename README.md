@@ -234,8 +234,10 @@ The rows that are not met, and every part not built yet, are listed in
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on these machines
-(`signoff help`), with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and
-the sky130A kit under `$PDK_ROOT`; gdstk draws the array (`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+(`signoff help`), with ngspice 45, Icarus Verilog, Verilator, yosys, OpenROAD
+with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout
+and the sky130A kit under `$PDK_ROOT`; gdstk draws the array
+(`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. On a fresh machine:
 
 ```
