@@ -160,13 +160,6 @@ vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY - 25e-12:.4e} 50p 50p 1.2n {PERIOD:.4
 rrst rstsrc rst_n 1k
 vrst rstsrc 0 pwl(0 {{vdd}} 10p {{vdd}} 60p 0 {release_time:.4e} 0 {release_time + 50e-12:.4e} {{vdd}})
 
-* the sequencer's clock tree ahead of its logic, on a supply of its own, because the
-* sequencer's power is counted from its synthesised netlist
-vtree vtree 0 {{vdd}}
-xtree0 clk 0 0 vtree vtree tree0 sky130_fd_sc_hd__clkbuf_4
-xtree1 tree0 0 0 vtree vtree clkseq sky130_fd_sc_hd__clkbuf_8
-ctree clkseq 0 100f
-
 * stream and sequencer
 atherm [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15] therm
 .model therm d_source(input_file="{therm.name}")
@@ -186,6 +179,14 @@ xtop vdd 0 ibias clk outp outn
 + preset precal steer_top
 cbp outp 0 1p
 cbn outn 0 1p
+
+* the sequencer's clock tree ahead of its logic, on a supply of its own because the
+* sequencer's power is counted from its synthesised netlist, and after the IP, so that a
+* mismatch sample draws the array's devices as in the decks of the array alone
+vtree vtree 0 {{vdd}}
+xtree0 clk 0 0 vtree vtree tree0 sky130_fd_sc_hd__clkbuf_4
+xtree1 tree0 0 0 vtree vtree clkseq sky130_fd_sc_hd__clkbuf_8
+ctree clkseq 0 100f
 .options klu
 .ic {holds}
 .control

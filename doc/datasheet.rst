@@ -105,9 +105,10 @@ Operating conditions
    * - Load capacitance
      - 1 pF a side
      - the settling figures assume it
-   * - THERM valid after CLK rising
-     - THERM_TIMING
-     - from the sequencer's flow, see Timing
+   * - THERM after CLK rising
+     - 0.13 to 1.0 ns
+     - stable from 0.13 ns (fast corners), valid by 1.0 ns (slow corners);
+       see Sequencer
 
 The locked corners of the electrical table are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
@@ -227,7 +228,33 @@ reach them before that edge plus the drivers' hold. THERM is timed against
 CLK at the IP's pin. The flow is timed with a 2.5 ns clock and a 5 % derate,
 one corner at a time on the routed block with its extracted parasitics.
 
-SEQ_TIMING_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Check (flow bench, CI_RUN)
+     - Slack, ns
+     - Corner
+   * - Setup, the whole block
+     - +0.010
+     - ss_n40C_1v60 (THERM through the SEL mux to sel[3], under reset)
+   * - Setup
+     - +0.203
+     - ss_100C_1v60
+   * - Hold
+     - +0.092
+     - ff_n40C_1v95
+   * - Hold
+     - +0.116
+     - ff_100C_1v95
+   * - Routing DRC and antenna violations
+     - 0
+     -
+
+THERM is assumed to change between 0.25 ns (a dfxtp_1 launch at
+ff_n40C_1v95) and 1.0 ns after CLK rising at the IP's pin. With the routed
+block, THERM may change as late as 1.01 ns at the slow corners and no sooner
+than 0.13 ns at the fast ones.
 
 The select of the SEL muxes changes once, two edges after the reset releases,
 and is given two cycles (a multicycle path), so a late select can let the

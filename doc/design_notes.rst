@@ -768,12 +768,18 @@ at ss_n40C_1v60:
    * - Those registers reset with the outputs, bits that come up set inverted
      - -0.62
      - a 10-input decode of the ring into the sampling window
-   * - Sampling window set and cleared by single bits of the ring
-     - FLOW_LAST
-     - FLOW_LAST_PATH
+   * - Sampling window set and cleared by single bits of the ring, pins 4 um
+       clear of the rails at the core's edge
+     - +0.010
+     - THERM through the SEL mux to sel[3], used under reset
 
 Each step was checked against the first RTL in Icarus as above, and by the
-self-checking bench.
+self-checking bench. The margin at ss_n40C_1v60 is thin: the THERM paths
+assume the modulator launches THERM within 1.0 ns of CLK, and the outputs
+that the drivers' buf_1 must carry to a driver 0.36 ns ahead of its edge. Two
+routes of the block also ended with met2 and met3 pins of the top and right
+edges too close to the rails of the core's last row, which the router could
+not mend; a core margin of 4 um keeps them apart.
 
 Outputs reset at once, drivers on the next edge
 -----------------------------------------------
