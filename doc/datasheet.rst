@@ -232,7 +232,7 @@ one corner at a time on the routed block with its extracted parasitics.
    :header-rows: 1
    :widths: 30 20 50
 
-   * - Check (flow bench, CI_RUN)
+   * - Check (flow bench, CI run I (commit d077034))
      - Slack, ns
      - Corner
    * - Setup, the whole block
@@ -260,13 +260,15 @@ The select of the SEL muxes changes once, two edges after the reset releases,
 and is given two cycles (a multicycle path), so a late select can let the
 next code into the drivers' first edge after the release.
 
-The sequencer draws SEQ_POWER of the POWER_TOTAL in the power row (tt,
-400 MS/s), from its synthesised netlist on the kit's cells (power bench).
+The sequencer draws 1.60 mW of the 8.04 mW in the power row (tt, 400 MS/s),
+from its synthesised netlist on the kit's cells (power bench). Wires inside
+the sequencer carry no load and the kit's cell netlists give no junction
+areas, so its share is likely low.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from CI_RUN. The whole-circuit rows simulate the
+Every figure below comes from CI run I (commit d077034). The whole-circuit rows simulate the
 drawn array as extracted (capacitance only) with the schematics of the bias,
 drivers and load and the kit's cells, at tt, ss_cold and ff_hot with three
 fixed-seed mismatch samples where the row asks for them; SNDR and SFDR come
@@ -278,11 +280,34 @@ table is written by ``python3 -m model.datasheet`` from the run's folders.
 
 .. include:: electrical.rst
 
+The drawn array alone, with every switch and source off, loads each output
+with 125 to 132 fF (array_cap bench of the array's own configuration, against
+the plan's 400 fF).
+
+Not met
+~~~~~~~
+
+The model's per-code levels differ from the transistors' by 0.0096 to
+0.0110 LSB at tt, 0.0038 to 0.0066 LSB at ss_cold and 0.0095 to 0.0105 LSB at
+ff_hot, over the limit of 0.01 LSB (model_agreement) in two samples at tt and
+one at ff_hot. The steps of several codes leave less settling tail per code
+than one-code steps, which the model's tail term does not follow; three
+forms of that term were tried.
+
+RST_N asserted while the clock runs leaves the cell under calibration off its
+driver and off CAL until the drivers' next edge, at most one clock cycle (46
+of 60 assertions in the seq bench). The reset state is taken at once so that
+every output is defined before the first clock edge, and the drivers take OFF
+only on their clock.
+
+At the fs corner and 85 C the cascode of the cell under calibration is out of
+saturation (see Operating conditions).
+
 Plots
 -----
 
 Each plot is drawn by ``make plots RUN=build/signoff/steer`` from the run
-folders of CI_RUN, at the worst corner and sample of its row.
+folders of CI run I (commit d077034), at the worst corner and sample of its row.
 
 .. figure:: spectrum.png
 

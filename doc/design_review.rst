@@ -227,7 +227,7 @@ the schematic again.
        budget of 25; the settle bench took 105 to 151 s, within its 3
        minutes. The dac bench stays over its budget.
      - the README's bench table, with the wall time and the CPU time of
-       every bench in CI run H
+       every bench in CI run I
    * - RV-6
      - The table above said the stream holds 16 samples of every code.
      - low
@@ -282,7 +282,7 @@ Icarus, yosys and OpenSTA.
      - rows sequencer_period, sequencer_setup, sequencer_hold and
        sequencer_route (flow bench: the routed sequencer timed alone at
        ss_n40C_1v60 and ss_100C_1v60 for setup and ff_n40C_1v95 and
-       ff_100C_1v95 for hold) in CI run H; the sequencer's clock is also
+       ff_100C_1v95 for hold) in CI run I; the sequencer's clock is also
        taken from CLK instead of CLKD (design notes, "The sequencer missed
        2.5 ns at the slow corners")
    * - AR-2
@@ -320,7 +320,7 @@ Icarus, yosys and OpenSTA.
        asynchronously to slot 16, and a reset case before any clock edge.
      - rows sequencer_bench and sequencer_reset (seq bench: the
        self-checking bench with its reference model, and the Icarus reset
-       test) in CI run H; the planted fault sampling_window_late fails
+       test) in CI run I; the planted fault sampling_window_late fails
        sequencer_bench. The gap that an assertion while the clock runs
        leaves (``seq.reset_path_gaps``) stands in ``signoff/pending``
        (design notes, "Outputs reset at once, drivers on the next edge")
@@ -342,7 +342,7 @@ Icarus, yosys and OpenSTA.
      - Budgets restated from measurement, and the wall time and each bench's
        CPU time recorded in the README.
      - the README's bench table, with the wall time and the CPU time of
-       every bench in CI run H
+       every bench in CI run I
    * - AR-7
      - At a skewed corner outside the locked three, the on switch is 195 mV
        out of saturation at the top output level, so one small-signal

@@ -24,8 +24,12 @@ CIRCUIT = {
     "headroom": "schematic",
     "seq_smoke": "RTL",
     "seq": "RTL",
-    "flow": "routed layout",
+    "flow": "routed layout at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95",
 }
+# rows whose circuit is not their bench's
+ROW_CIRCUIT = {"model_agreement": "model against the extracted array"}
+# benches that no process corner bears on
+NO_CORNERS = ("seq", "flow")
 
 
 def rows(config):
@@ -58,9 +62,10 @@ def table(run, name):
     for row in rows(ROOT / "signoff" / "steer.toml"):
         found = values.get(row["name"])
         bench = row["figure"].split(".")[0]
+        circuit = ROW_CIRCUIT.get(row["name"], CIRCUIT.get(bench, bench))
         if not found:
             cells = ["not measured"] * 3
-            where = f"{CIRCUIT.get(bench, bench)}, no figure in {name}"
+            where = f"{circuit}, no figure in {name}"
         else:
             numbers = [value for _, value in found]
             typical = [value for where, value in found if where.startswith("tt")]
@@ -68,7 +73,8 @@ def table(run, name):
                      else "", f"{max(numbers):.4g}"]
             corners = sorted({where.split()[0] for where, _ in found})
             runs = f"{len(found)} run" + ("s" if len(found) > 1 else "")
-            where = f"{CIRCUIT.get(bench, bench)}; {', '.join(corners)}; {runs}"
+            where = (f"{circuit}; {runs}" if bench in NO_CORNERS
+                     else f"{circuit}; {', '.join(corners)}; {runs}")
         lines += [f"   * - {row['name']}", f"     - {limit(row)}"]
         lines += [f"     - {cell}" for cell in cells]
         lines.append(f"     - {where}")

@@ -20,7 +20,7 @@ module steer_seq (
     logic        registered;    // SEL comes from its registers, one edge after running
     logic [15:0] cycle;         // one-hot cycle of the slot the outputs are computed for
     logic [16:0] pointer;       // cell under calibration
-    logic [16:0] map;           // cell that carries the spare's bit on the next edge
+    logic [16:0] map;           // cell whose bit the spare carries after the next edge
     logic        turn;          // the next edge makes 15 or 0 of a slot, or ends it
     logic        last;          // the next edge ends the slot
     logic        window;        // the next edge is inside the sampling window
@@ -83,7 +83,7 @@ module steer_seq (
     end
 
     // the select has a flop of its own with a small fanout, one edge after running, when
-    // sel_q already holds THERM through the identity mapping of slot 16
+    // cells_q and spare_q already hold THERM through the identity mapping of slot 16
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             registered <= 1'b0;

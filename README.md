@@ -133,66 +133,70 @@ Every bench of `signoff/steer.toml` that holds the array runs its extraction:
 the array drawn by `layout/steer_array.py`, extracted in Magic (capacitance
 only) with its parallel fingers merged (`make pex`). The bias, drivers, load
 and kit cells are schematics, with the wires from the array to the load and
-the clock spine estimated in steer_top. The figures below are from CI run G:
-`bash .ci/run` on a clean clone of commit 60f1c75 with an empty HOME, on this
+the clock spine estimated in steer_top. The figures below are from CI run I:
+`bash .ci/run` on a clean clone of commit d077034 with an empty HOME, on this
 machine's 8 cores, with three fixed-seed mismatch samples a corner for the dac
 and model benches. It ended in SIGNOFF PASS for `signoff/steer_array.toml` and
-SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 3411 s
-(57 minutes) of tests. The planted fault preset_left_out failed sndr as it
-should (38.4 to 43.5 dB at ff_hot and ss_cold).
+SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 3639 s (61 minutes) of
+tests. The planted faults preset_left_out (sndr 38.4 to 43.5 dB at ff_hot and ss_cold) and sampling_window_late (3162 failed checks in the seq bench) failed their rows as they should; sampling_switch_phase stays a listed miss. The datasheet, `doc/datasheet.rst`, gives the same figures by
+row with the IP's pins, conditions and timing.
 
 | Row | Limit | Circuit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| sndr | at least 50 dB | model from block runs on the extracted array | 68.8 to 69.3 dB | 65.8 to 67.5 dB | 64.7 to 65.0 dB | |
-| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.3 to 79.7 dBc | 72.3 to 73.5 dBc | 67.8 to 68.0 dBc | |
+| sndr | at least 50 dB | model from block runs on the extracted array | 68.9 to 69.1 dB | 66.0 to 67.0 dB | 64.7 to 65.1 dB |  |
+| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.4 to 79.7 dBc | 72.4 to 73.5 dBc | 67.8 to 68.0 dBc |  |
 | sndr_stretch (printed) | at least 54 dB | model | met | met | met | |
-| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0091 to 0.0113 LSB | 0.0039 to 0.0057 LSB | 0.0088 to 0.0108 LSB | |
-| cal_error | at most 0.2 % | extracted array | 0.031 to 0.046 % | 0.034 to 0.042 % | 0.033 to 0.049 % | |
-| raw_error (printed) | none | extracted array | 0.48 to 0.90 % | 0.55 to 1.08 % | 0.43 to 0.79 % | |
-| droop | at most 0.1 % | extracted array | | | 0.0036 % | |
-| settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.50 ns | 1.78 ns | 1.19 ns | 1.78 ns |
-| inl | at most 0.02 LSB | extracted array | 0.0056 to 0.0072 LSB | 0.0109 to 0.0123 LSB | 0.0076 to 0.0100 LSB | |
-| function_tt, function | at most 0.5 LSB | extracted array | 0.040 LSB | 0.031 LSB | 0.035 LSB | |
-| power | at most 10 mW | extracted array | 6.44 mW (sequencer not counted) | | | |
+| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0096 to 0.0110 LSB | 0.0038 to 0.0066 LSB | 0.0095 to 0.0105 LSB |  |
+| cal_error | at most 0.2 % | extracted array | 0.032 to 0.049 % | 0.031 to 0.039 % | 0.030 to 0.049 % |  |
+| raw_error (printed) | none | extracted array | 0.47 to 0.90 % | 0.55 to 1.07 % | 0.43 to 0.79 % |  |
+| droop | at most 0.1 % | extracted array |  |  | 0.0036 % |  |
+| settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.49 ns | 1.77 ns | 1.20 ns | 1.77 ns |
+| inl | at most 0.02 LSB | extracted array | 0.0054 to 0.0070 LSB | 0.0104 to 0.0123 LSB | 0.0082 to 0.0097 LSB |  |
+| function_tt, function | at most 0.5 LSB | extracted array | 0.040 LSB | 0.031 LSB | 0.034 LSB |  |
+| power | at most 10 mW | extracted array, sequencer as kit cells | 8.04 mW, of which the sequencer 1.60 mW | | | |
 | cal_loop_stability | at least 60 deg | extracted array | 79.4 deg | 81.4 deg | 79.5 deg | 77.9 deg |
 | cal_startup | at most 4 refreshes | extracted array | 2 | 2 | 2 | 2 |
-| cal_headroom (own row) | at least 0 mV | extracted array | 134 mV | 124 mV | 51 mV | |
+| cal_headroom (own row) | at least 0 mV | extracted array | 134 mV | 124 mV | 51 mV |  |
 | saturation_headroom (own row) | at least 50 mV | schematic of one cell and the bias | 84 mV | 75 mV | 56 mV | 90 mV |
 | hold_before_preset (own row) | at least 1 edge | sequencer | 1 edge | | | |
 | output_capacitance (steer_array.toml) | at most 400 fF | extracted array alone | | 132 fF | | |
-| sequencer rows | | | not built | | | |
+| sequencer_bench | at most 0 checks | RTL, reference model | 0 checks | | | |
+| sequencer_reset | at most 0 bits | RTL in Icarus | 0 bits | | | |
+| sequencer_period | at most 2.5 ns | routed sequencer | 2.5 ns | | | |
+| sequencer_setup | at least 0 ns | routed sequencer, ss_n40C_1v60 and ss_100C_1v60 | +0.010 ns | | | |
+| sequencer_hold | at least 0 ns | routed sequencer, ff_n40C_1v95 and ff_100C_1v95 | +0.092 ns | | | |
+| sequencer_route | at most 0 | routed sequencer | 0 violations | | | |
 
 The model bench prints the handover charge of each value of the two moving
-bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run G
-they lay within -9.9 to +10.8 fC at every corner and sample (largest 10.8 fC
-for (0,0) at ss_cold), after the pre-set to the service level was mended
-(design notes, "The pre-set left CAL off the service level at the make"). Of
-the error terms applied alone, the CAL moves cost the most at ff_hot (65.7 to
-65.9 dB) and the handover at ss_cold (67.3 to 69.2 dB); the ideal stream
-gives 70.67 dB with 12 clipped samples, and the thermal noise, an estimate
-from .noise, 0.098 to 0.117 uA rms of i_diff in band.
+bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run I
+they lay within -14.8 to +10.6 fC at every corner and sample. With the
+sequencer clocked from CLK, CLKD carries one clock buffer less, and the
+charges moved against CI run G (-9.9 to +10.8 fC), the largest now -14.8 fC
+for (1,0) at ss_cold, sample 3, close to the budget. Of the error
+terms applied alone, the CAL moves cost the most at ff_hot (65.7 to 65.9 dB) and
+the handover at ss_cold (67.5 to 68.3 dB); the ideal stream gives 70.67 dB with 12
+clipped samples, and the thermal noise, an estimate from .noise,
+0.098 to 0.117 uA rms of i_diff in band.
 
 ![output spectrum at ff_hot](doc/spectrum.png)
 
-The spectrum of the model's output at the worst corner and sample of CI run G
+The spectrum of the model's output at the worst corner and sample of CI run I
 (ff_hot, sample 3, 64.7 dB SNDR), with the largest in-band spur marked. The
 spur lies at 18.7 MHz, the image of the tone about fs/16 that the CAL moves
-of every slot make. It is drawn
-by `make spectrum SPECTRUM_CORNER=ff_hot SPECTRUM_SAMPLE=3`, which runs the
-model bench again at that corner and draws `doc/spectrum.png` with
-`python3 -m model.plots spectrum`.
+of every slot make. It is drawn, with the other plots of the datasheet, by
+`make plots RUN=build/signoff/steer` from the run's folders, and `make
+spectrum SPECTRUM_CORNER=ff_hot SPECTRUM_SAMPLE=3` runs the model bench again
+at one corner and draws it alone.
 
-The model's per-code levels agree with the transistors' within 0.0039 to
-0.0057 LSB at ss_cold but miss the limit of 0.01 LSB in two samples at tt and
-one at ff_hot. The settling tail of multi-code steps is smaller per code than
-that of a one-code step, and three forms of the tail term were tried (design
-notes, "The model's tail term against the stream"); the row stands in
+The model's per-code levels differ from the transistors' by 0.0096 to
+0.0110 LSB at tt, 0.0038 to 0.0066 LSB at ss_cold and 0.0095 to 0.0105 LSB at
+ff_hot, over the limit of 0.01 LSB in two samples at tt and one at ff_hot.
+The settling tail of multi-code steps is smaller per code than that of a
+one-code step, and three forms of the tail term were tried (design notes,
+"The model's tail term against the stream"); the row stands in
 `signoff/pending` with its figures. Beside it the dac bench prints
-`model_error_no_tail_lsb` (0.0051 to 0.0122 LSB) and
-`model_error_nominal_lsb`, the comparison with every cell at the mean
-current (0.0066 to 0.0127 LSB). The nominal comparison reads above the limit
-in 6 of 9 runs but not well above it, because the raw spread of 0.4 to 1.1 %
-puts only about 0.01 LSB into the ramp before calibration.
+`model_error_no_tail_lsb` (0.0056 to 0.0126 LSB) and `model_error_nominal_lsb`, the
+comparison with every cell at the mean current (0.0065 to 0.0127 LSB).
 
 INL at ss_cold used to read 0.036 to 0.038 LSB on the first extraction and
 0.018 to 0.020 LSB on the schematic, and 0.0144 to 0.0157 LSB before the
@@ -202,16 +206,15 @@ predecessors of its codes are not balanced; a narrower, shorter cascode with
 the same W/L took half of B's capacitance away (design notes, "INL at ss_cold
 came from the settling tail and the stream"). The on steering switch still
 leaves saturation at the top output level at ff_hot (`sat_margin_service_mv`
--16 to -24 mV); its cost is in the design review (RV-4). The impedance at B is
+-26 to -18 mV); its cost is in the design review (RV-4). The impedance at B is
 2.6 to 5.4 Mohm in service, short of the 10 Mohm aimed at (RV-1).
 
-![levels and INL at ss_cold](doc/dac_levels.png) ![cell errors at ss_cold](doc/cell_errors.png)
+![levels and INL](doc/dac_levels.png) ![cell errors](doc/cell_errors.png)
 
-Levels, INL and the extracted array's cell errors before and after calibration
-of the worst INL sample of CI run E (ss_cold, sample 2, commit f08d7d3, before
-the pre-set was mended, so 0.0157 LSB against 0.0123 LSB now), drawn by
-`python3 -m model.plots` from the bench's `levels.txt` and `cell_errors.txt`
-(`make dac` draws the same at tt).
+Levels and INL of the worst INL run of CI run I (ss_cold, sample 1, 0.0123 LSB), and the
+extracted array's cell errors before and after calibration of its worst
+calibrated run (ff_hot, sample 2, 0.049 %), drawn by `make plots` (`make dac` draws the same
+at tt in build/).
 
 The dac bench prints beside its rows the G step when SAMP closes
 (`g_step_mv`), CAL against its calibration level before SAMP closes
@@ -245,37 +248,41 @@ make dac        # installs the Python packages, draws and extracts the array, ru
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
-Both commands were run on fresh clones of commit 60f1c75 with an empty HOME,
-side by side: `make dac` ended with exit 0 (tt without mismatch: cal_error
-0.027 %, INL 0.0062 LSB, model_error_lsb 0.0105 LSB), and `.ci/run` is CI run
-G above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR. While the
+`make dac` was run on a fresh clone of commit d5c5e0d with an empty HOME,
+beside a first CI run: it ended with exit 0 after 42 minutes (tt without
+mismatch: cal_error 0.025 %, INL 0.0063 LSB, model_error_lsb 0.0105 LSB).
+d5c5e0d differs from d077034 only in where the whole-circuit deck places the
+harness's clock tree and in the power bench's time-out. `.ci/run` is CI run I
+above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR. While the
 pending list holds rows, the run ends in SIGNOFF OPEN.
 
 ## Benches
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run | Budget |
 |---|---|---|---|---|---|---|
-| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 29.3 to 34.1 min | 25 min |
-| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 3.1 to 4.0 min | 3 min |
-| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.5 to 2.9 min | 3 min |
-| power | power_mw | Whole circuit | 211 ns (80 cycles) | 1 | 5.5 min | 8 min |
-| droop | droop_pct | Array and bias | 0.76 us | 1 | 61 s | 1 min |
-| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 35 to 40 s | 1 min |
-| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 66 to 76 s | 3 min |
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 34.1 to 36.8 min | 25 min |
+| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 3.4 to 3.7 min | 3 min |
+| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.5 to 3.0 min | 3 min |
+| power | power_mw, sequencer_mw | Whole circuit, then the synthesised sequencer on the kit's cells | 211 ns (80 cycles), 135 ns (54 cycles) | 1 | 16.6 min | 8 min and about 10 for the sequencer |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 42 s | 1 min |
+| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 24 to 36 s | 1 min |
+| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 1.1 to 1.6 min | 3 min |
 | headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 3 s | |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s | |
+| seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 6 s | 1 min |
+| flow | period_ns, setup_slack_ns, hold_slack_ns, violations and each corner's slack | OpenROAD-flow-scripts to the routed block, then OpenSTA at four corners | | 1 | 4.0 min | 6 min |
 | array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run G, with 12 workers on the 8
+CPU times are the `cpu_s` figures of CI run I, with 12 workers on the 8
 cores, every whole-circuit and array bench on the extracted array. The dac
 bench, whose block runs for the model add about 1.5 minutes, runs over its
-budget of 25 minutes, and the model bench over its 3 minutes, both while every
-core is busy; on a quieter machine the model bench took 133 s at tt
-(`signoff sim`, no mismatch, while its tail run still stepped at three
-output levels). The nine dac runs start together with
-the shorter ones on 12 workers (`make signoff JOBS=12`), so that they share
-the cores in one wave, and the fault preset_left_out reruns the model bench
-after them. CI run G took 57 minutes of tests in all.
+budget of 25 minutes: alone on the machine a dac run at tt without mismatch
+took 34 minutes, so the budget is missed by the run itself and not only by
+the shared cores. The power bench runs the synthesised sequencer for 54
+cycles, averaged over 32, to stay near its budget. The nine dac runs start
+together with the shorter ones on 12 workers (`make signoff JOBS=12`), so
+that they share the cores in one wave, and the faults run after them. CI run
+I took 61 minutes of tests in all, over the 60 minutes aimed at.
 
 `handover`, `blocks` and `calibration` in `signoff/steer.toml` run the model's
 block runs on their own while designing (`signoff sim signoff/steer.toml
