@@ -832,3 +832,16 @@ impedance at B falls to 0.5 Mohm, but the calibration stays a diode
 connection, and the current shift between calibration and service of one
 cell reads 0.21 % and 0.11 %, within the 0.12 to 0.31 % of the other skewed
 corners. The datasheet states the case in its operating conditions.
+
+The harness's clock tree took the array's mismatch draws
+--------------------------------------------------------
+
+The kit buffers that stand for the sequencer's clock tree were first placed
+in the whole-circuit deck ahead of the IP. ngspice draws mismatch in the order
+of the flattened netlist, so the array in the whole circuit no longer drew
+the devices of the array-alone decks, and every dac run of a CI run stopped
+on its own check (cell 9 read 0.497 % in the dac run and 0.024 % in the
+calibration run, tt, sample 1). The buffers now follow the IP in the deck,
+and CI run I read the same cell in both runs within 0.014 % of the unit
+current. The same CI run stopped the power bench at its 30-minute time-out,
+because the sequencer's gate-level run doubled its CPU time; it has 60.
