@@ -77,19 +77,23 @@ class Schedule:
             cell = cells[slot % len(cells)]
             self.calibrate(cell, first + slot * SLOT, cell in outp)
 
-    def sources(self):
+    def sources(self, ramp=None):
         lines = []
         for name, level in self.initial.items():
-            lines.append(f"v{name} {name}src 0 pwl({pwl(level, self.changes[name])})")
+            wave = pwl(level, self.changes[name], ramp)
+            # the operating point of a power-up deck takes the settled levels
+            dc = f"dc {LEVEL[level]} " if ramp else ""
+            lines.append(f"v{name} {name}src 0 {dc}pwl({wave})")
             lines.append(f"r{name} {name}src {name} 100")
         return "\n".join(lines)
 
 
-def pwl(initial, changes):
-    points = [(0.0, initial)]
+def pwl(initial, changes, ramp=None):
+    """Levels of one control; with `ramp`, a high start follows the supply up from 0 V."""
+    points = [(0.0, 0), (ramp, initial)] if ramp else [(0.0, initial)]
     level = initial
     for time, new in sorted(changes):
-        if time <= 0:
+        if time <= (ramp or 0):
             raise ValueError(f"control change at {time:g} s, before the start of the run")
         if new != level:
             points += [(time, level), (time + EDGE, new)]
@@ -97,13 +101,35 @@ def pwl(initial, changes):
     return " ".join(f"{time * 1e9:.4f}n {LEVEL[value]}" for time, value in points)
 
 
-def deck(env, title, schedule, holds, probes, stop, tmax, name):
-    """Array, bias and load, with cell 0 into OUTP through the sense source vsense."""
+def power_up(ramp):
+    """Supply from 0 V in `ramp`, and IBIAS sunk by a kit mirror whose diode takes a current
+    that follows the supply; unlike an ideal sink, the mirror cannot pull IBIAS below VSS.
+
+    Returns the sources and the mirror apart, because the mirror's devices follow the IP's in
+    the deck so that they draw no mismatch of the IP's.
+    """
+    sources = f"""vdd vdd 0 dc {{vdd}} pwl(0 0 {ramp:.4e} {{vdd}})
+iref 0 mirror dc 25u pwl(0 0 {ramp:.4e} 25u)"""
+    return sources, f"""xmd mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmo ibias mirror 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+rib ibias 0 10meg
+cib ibias 0 0.2p"""
+
+
+def deck(env, title, schedule, holds, probes, stop, tmax, name, ramp=None, operating=()):
+    """Array, bias and load, with cell 0 into OUTP through the sense source vsense.
+
+    With `ramp` the supply rises from 0 V and the run starts with no operating point, from the
+    hold nodes of `holds` and every other node at 0 V. `operating` lists vectors printed at
+    the operating point of the same deck before the run.
+    """
     ports = "\n".join("+ " + " ".join(f"{signal}{cell}" for cell in range(CELLS))
                       for signal in ("dp", "dn", "calen", "samp"))
     ic = " ".join(f"v(xarr.{whole.array_net(env, cell, 'g')})={hold:.6f}"
                   for cell, hold in enumerate(holds))
     probes = " ".join(probes)
+    supply, sink = power_up(ramp) if ramp else ("vdd vdd 0 {vdd}\nib ibias 0 25u", "")
+    operating = f"op\nprint {' '.join(operating)}\n" if operating else ""
     return f"""{title}
 .include {env.header}
 .include {env.netlist}
@@ -111,8 +137,7 @@ def deck(env, title, schedule, holds, probes, stop, tmax, name):
 
 * array, bias and load, in the order of steer_top, so that a mismatch sample draws the
 * same devices as in the whole circuit
-vdd vdd 0 {{vdd}}
-ib ibias 0 25u
+{supply}
 xarr vdd 0 ibias vbc vgref cal outpa outn
 {ports} steer_array
 xb vdd 0 ibias vbc vgref cal preset precal steer_bias
@@ -120,16 +145,17 @@ xl outp outn 0 steer_load
 vsense outpa outp 0
 cbp outp 0 1p
 cbn outn 0 1p
+{sink}
 
 * controls
-{schedule.sources()}
+{schedule.sources(ramp)}
 
 .ic {ic}
 * gear, because the trapezoidal rule leaves about 1 uA of ringing on i(vsense) after each handover
 .options klu method=gear reltol=1e-4
 .control
-save {probes}
-tran {STEP:.4e} {stop:.4e} 0 {tmax:.4e}
+{operating}save {probes}
+tran {STEP:.4e} {stop:.4e} 0 {tmax:.4e}{" uic" if ramp else ""}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.wave {probes}
@@ -138,6 +164,6 @@ wrdata {name}.wave {probes}
 """
 
 
-def simulate(env, name, title, schedule, holds, probes, stop, tmax):
-    ngspice(env, deck(env, title, schedule, holds, probes, stop, tmax, name), name)
+def simulate(env, name, title, schedule, holds, probes, stop, tmax, ramp=None):
+    ngspice(env, deck(env, title, schedule, holds, probes, stop, tmax, name, ramp), name)
     return measure.read_wrdata(env.folder / f"{name}.wave", probes)

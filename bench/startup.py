@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
+import re
+
 import numpy as np
 
 import array_deck
 import whole
 from array_deck import BREAK, CELLS, MAKE, REFRESH, SAMPLE_CLOSE, SAMPLE_OPEN, SLOT, at
-from whole import UNIT
+from whole import UNIT, ngspice
 from model import measure
 
 FIRST_SLOT = 47.5e-9
@@ -14,16 +16,67 @@ MIDDLE = 300e-9
 TAIL = 10e-9
 TOLERANCE = 0.002 * UNIT
 TMAX = 1e-9
+DEAD = 0.05
+
+# supply ramps from 0 V, each with the time the bias run goes on after it
+RAMPS = ((20e-9, 8e-6), (20e-6, 20e-6))
+POWER_UP = RAMPS[0][0]
+BIAS_LINES = {"vbc": "v(vbc)", "vgref": "v(vgref)", "vbn": "v(xb.vbn)",
+              "vbnc": "v(xb.vbnc)", "vserv": "v(xb.vserv)", "vgcal": "v(xb.vgcal)"}
+BIAS_TMAX = 20e-9
+SETTLED = 10e-3
+WORKING_VBN = 0.3
+SPARE = CELLS - 1
 
 
-def run(env, rail, level):
+def run(env, rail, level, ramp=None):
+    """Cell 0's current after each refresh. With `ramp` the supply rises from 0 V and the hold
+    capacitors start uncharged, so every hold node follows the supply."""
     times = FIRST_SLOT + np.arange(REFRESHES) * REFRESH + MIDDLE
     stop = times[-1] + TAIL
 
+    name = f"startup_{rail}" + ("_power_up" if ramp else "")
     time, (current,) = array_deck.simulate(
-        env, f"startup_{rail}", f"start-up of the calibration from {rail}", one_cell(),
-        [level] * CELLS, ["i(vsense)"], stop, TMAX)
+        env, name, f"start-up of the calibration from {rail}", one_cell(),
+        [level] * CELLS, ["i(vsense)"], stop, TMAX, ramp)
     return measure.sample(time, current, times)
+
+
+def bias_power_up(env, ramp, after):
+    """Bias lines at the operating point and at the end of a run from a supply ramp.
+
+    The controls hold the reset state: cells 0 to 15 steer code 8, and the spare is on CAL
+    with its sampling switch closed.
+    """
+    schedule = array_deck.Schedule(outp=range(CELLS // 2))
+    schedule.initial.update(array_deck.calibrating(SPARE))
+    name = f"bias_ramp_{ramp * 1e9:.0f}ns"
+    probes = list(BIAS_LINES.values())
+    text = ngspice(env, array_deck.deck(
+        env, f"bias from a supply ramp of {ramp:.0e} s", schedule, [0.0] * CELLS,
+        probes + ["i(vdd)"], ramp + after, BIAS_TMAX, name, ramp, probes + ["i(vdd)"]), name)
+
+    operating = {}
+    for line in text.splitlines():
+        found = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and found.group(1).lower() in probes + ["i(vdd)"]:
+            operating.setdefault(found.group(1).lower(), float(found.group(2)))
+    missing = [probe for probe in probes + ["i(vdd)"] if probe not in operating]
+    if missing:
+        raise SystemExit(f"{name}: no operating point printed for {' '.join(missing)}")
+
+    if operating["v(xb.vbn)"] < WORKING_VBN:
+        raise SystemExit(f"{name}: the operating point has no current in the bias")
+
+    time, values = measure.read_wrdata(env.folder / f"{name}.wave", probes + ["i(vdd)"])
+    final = {probe: wave[-1] for probe, wave in zip(probes + ["i(vdd)"], values)}
+    away = np.zeros(len(time), dtype=bool)
+    for probe, wave in zip(probes, values):
+        away |= np.abs(wave - operating[probe]) > SETTLED
+    if away[-1]:
+        return operating, final, None
+    last = time[np.flatnonzero(away)[-1] + 1] if away.any() else 0.0
+    return operating, final, max(last - ramp, 0.0)
 
 
 def one_cell():
@@ -54,19 +107,47 @@ def one_cell():
 def main():
     env = whole.Environment()
     figures = {}
+    worst_bias = 0
+    with open(env.folder / "bias.txt", "w") as out:
+        for ramp, after in RAMPS:
+            operating, final, settled = bias_power_up(env, ramp, after)
+            label = f"{ramp * 1e9:.0f}ns"
+            out.write(f"supply ramp {ramp:.0e} s, run {after:.0e} s after it\n")
+            error = 0
+            for line, probe in BIAS_LINES.items():
+                distance = 1e3 * abs(final[probe] - operating[probe])
+                error = max(error, distance)
+                out.write(f"  {line}: operating point {operating[probe]:.4f} V, "
+                          f"end of run {final[probe]:.4f} V\n")
+            out.write(f"  supply current: operating point {-operating['i(vdd)'] * 1e6:.1f} uA, "
+                      f"end of run {-final['i(vdd)'] * 1e6:.1f} uA\n")
+            figures[f"bias_error_{label}_mv"] = error
+            figures[f"supply_{label}_ua"] = -final["i(vdd)"] * 1e6
+            # from the end of the ramp until every line stays within 10 mV
+            if settled is not None:
+                figures[f"bias_settled_{label}_us"] = settled * 1e6
+            worst_bias = max(worst_bias, error)
+
     worst = 0
+    cases = (("vdd", 0.0, POWER_UP), ("vss", 0.0, None))
     with open(env.folder / "startup.txt", "w") as out:
-        for rail, level in (("vdd", env.vdd), ("vss", 0.0)):
-            currents = run(env, rail, level)
+        for rail, level, ramp in cases:
+            currents = run(env, rail, level, ramp)
             out.write(f"{rail}: cell 0 current after refreshes 1 to {REFRESHES}, uA: "
                       + " ".join(f"{value * 1e6:.4f}" for value in currents) + "\n")
             error = np.abs(currents - currents[-1])
+            if abs(currents[-1] - UNIT) > DEAD * UNIT:
+                # a bias that never started leaves a steady cell far from its current
+                print(f"start-up from {rail}: cell 0 ends at {currents[-1] * 1e6:.2f} uA")
+                worst = REFRESHES + 1
+                continue
             if error[-2] > TOLERANCE:
                 raise SystemExit(f"start-up from {rail} has not converged: the last two "
                                  f"refreshes differ by {error[-2] * 1e9:.0f} nA")
             outside = np.flatnonzero(error > TOLERANCE)
             worst = max(worst, outside[-1] + 2 if outside.size else 1)
             figures[f"startup_{rail}_first_error_pct"] = 100 * (currents[0] - currents[-1]) / UNIT
+    print(f"bias_error_mv = {worst_bias:.4g}")
     print(f"refreshes = {worst}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

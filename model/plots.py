@@ -110,6 +110,9 @@ def terms(path, axes_of):
     return figure, f"SNDR {found['sndr_db']:.2f} dB with every term"
 
 
+START = {"vdd": "supply ramp, hold node at VDD", "vss": "bias running, hold node at VSS"}
+
+
 def convergence(path, axes_of):
     runs = {}
     for line in Path(path).read_text().splitlines():
@@ -122,11 +125,11 @@ def convergence(path, axes_of):
     for rail, currents in runs.items():
         refreshes = np.arange(1, len(currents))
         error = 100 * np.abs(currents[:-1] - currents[-1]) / currents[-1]
-        axis.semilogy(refreshes, np.maximum(error, 1e-5), "o-", label=f"hold node from {rail}")
+        axis.semilogy(refreshes, np.maximum(error, 1e-5), "o-", label=START[rail])
     # the start-up bench's tolerance, 0.2 % of the unit current
     axis.axhline(0.2, color="gray", linewidth=0.8)
     axis.set_xticks(refreshes)
-    axis.set_xlabel(f"refresh after reset (against refresh {len(currents)})")
+    axis.set_xlabel(f"refresh after the start (against refresh {len(currents)})")
     axis.set_ylabel("|cell current - final| (%)")
     axis.legend(fontsize=8)
     first = max(abs(currents[0] - currents[-1]) / currents[-1] for currents in runs.values())
