@@ -82,6 +82,7 @@ crossed: all
 		signoff sim bench/crossed.toml calloop --corner $$corner; \
 		signoff sim bench/crossed.toml driver --corner $$corner; \
 		signoff sim bench/crossed.toml droop --corner $$corner; \
+		signoff sim bench/crossed.toml startup --corner $$corner; \
 	done 2>&1 | tee build/crossed.log
 
 unit:

@@ -74,4 +74,14 @@ xpsdn CAL PRESETB CAL VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=2 ad=1.39 
 xpsdp CAL PRESETD CAL VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4
 xidp PRESETD PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xidn PRESETD PRESETB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+
+* start-up. With VBC at VDD every cascode is off, and the state with no current anywhere
+* holds, so VBC and IBIAS are pulled down until VBN carries the nmos reference; the
+* detector then holds SU near VSS and both pull-downs are off in operation. IBIAS is
+* pulled too because a fast supply ramp lifts its mirror gates to VDD, from where the bench
+* current alone took 1.2 us to bring it down
+xsu1 VBC SU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ opens the cascodes, 13 pA of leakage at ff_hot in operation
+xsu4 IBIAS SU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ as xsu1
+xsu2 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, 1.6 to 4.4 uA
+xsu3 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ half of xmn4, holds SU at 13 to 52 mV; trips at 13 to 35 % of the reference in VBN's branch
 .ends
