@@ -1,5 +1,5 @@
 import whole
-from whole import CELLS, PERIOD, ngspice
+from whole import CELLS, PERIOD, ngspice, power_up
 from model import measure
 
 EDGE = 50e-12
@@ -99,21 +99,6 @@ def pwl(initial, changes, ramp=None):
             points += [(time, level), (time + EDGE, new)]
             level = new
     return " ".join(f"{time * 1e9:.4f}n {LEVEL[value]}" for time, value in points)
-
-
-def power_up(ramp):
-    """Supply from 0 V in `ramp`, and IBIAS sunk by a kit mirror whose diode takes a current
-    that follows the supply; unlike an ideal sink, the mirror cannot pull IBIAS below VSS.
-
-    Returns the sources and the mirror apart, because the mirror's devices follow the IP's in
-    the deck so that they draw no mismatch of the IP's.
-    """
-    sources = f"""vdd vdd 0 dc {{vdd}} pwl(0 0 {ramp:.4e} {{vdd}})
-iref 0 mirror dc 25u pwl(0 0 {ramp:.4e} 25u)"""
-    return sources, f"""xmd mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmo ibias mirror 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-rib ibias 0 10meg
-cib ibias 0 0.2p"""
 
 
 def deck(env, title, schedule, holds, probes, stop, tmax, name, ramp=None, operating=()):

@@ -112,10 +112,11 @@ def therm_codes(codes, release):
     return therm
 
 
-def whole_circuit(env, codes, release, vectors, name, tmax):
+def whole_circuit(env, codes, release, vectors, name, tmax, ramp=None):
     """Runs the whole circuit on a stream of codes given by edge at the drivers.
 
-    RST_N is released so that `release` is the first edge that sees it high.
+    RST_N is released so that `release` is the first edge that sees it high. With `ramp` the
+    supply rises from 0 V and the run starts with no operating point and no initial state.
     """
     therm = env.folder / f"{name}.therm"
     streams.write_dsource(therm, therm_codes(codes, release), CLOCK_DELAY, PERIOD,
@@ -123,17 +124,14 @@ def whole_circuit(env, codes, release, vectors, name, tmax):
     first = " ".join(["1s"] * codes[0] + ["0s"] * (CELLS - 1 - codes[0]))
     therm.write_text(f"0 {first}\n" + therm.read_text())
 
-    vgref = bias_point(env)
-    # hold nodes at VGREF, and every driver's state as after reset with code 0, so that
-    # no cell starts with its drain floating at VDD
-    holds = [f"v(xtop.xarr.{array_net(env, cell, 'g')})={vgref:.6f}" for cell in range(CELLS)]
-    for cell in range(CELLS):
-        off = int(cell == CELLS - 1)
-        inner = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1,
-                 "om": off, "omb": 1 - off, "os": 1 - off, "oq": off}
-        holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in inner.items()]
-        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})={{vdd*{off}}}"]
-    holds = " ".join(holds)
+    if ramp:
+        supply, sink = power_up(ramp)
+        tree_supply = f"vtree vtree 0 pwl(0 0 {ramp:.4e} {{vdd}})"
+        start = ""
+    else:
+        supply, sink = "vdd vdd 0 {vdd}\nib ibias 0 25u\ncib ibias 0 1p", ""
+        tree_supply = "vtree vtree 0 {vdd}"
+        start = f".ic {start_state(env)}"
     release_time = edge_time(release - 1) + THERM_OFFSET
     stop = edge_time(len(codes) - 1) + PERIOD
     probes = " ".join(vectors)
@@ -151,9 +149,7 @@ def whole_circuit(env, codes, release, vectors, name, tmax):
 .include steer_seq_cosim.spice
 
 * supply, bias current and clock through their source impedances
-vdd vdd 0 {{vdd}}
-ib ibias 0 25u
-cib ibias 0 1p
+{supply}
 rclk clksrc clk 50
 vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY - 25e-12:.4e} 50p 50p 1.2n {PERIOD:.4e})
 * RST_N falls just after time zero, because the logic takes a reset only on an edge
@@ -179,19 +175,20 @@ xtop vdd 0 ibias clk outp outn
 + preset precal steer_top
 cbp outp 0 1p
 cbn outn 0 1p
+{sink}
 
 * the sequencer's clock tree ahead of its logic, on a supply of its own because the
 * sequencer's power is counted from its synthesised netlist, and after the IP, so that a
 * mismatch sample draws the array's devices as in the decks of the array alone
-vtree vtree 0 {{vdd}}
+{tree_supply}
 xtree0 clk 0 0 vtree vtree tree0 sky130_fd_sc_hd__clkbuf_4
 xtree1 tree0 0 0 vtree vtree clkseq sky130_fd_sc_hd__clkbuf_8
 ctree clkseq 0 100f
 .options klu
-.ic {holds}
+{start}
 .control
 save {probes}
-tran 20p {stop:.4e} 0 {tmax:.4e}
+tran 20p {stop:.4e} 0 {tmax:.4e}{" uic" if ramp else ""}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.wave {probes}
@@ -199,6 +196,35 @@ wrdata {name}.wave {probes}
 .end
 """, name)
     return env.folder / f"{name}.wave"
+
+
+def start_state(env):
+    """Hold nodes at VGREF, and every driver's state as after reset with code 0, so that no
+    cell starts with its drain floating at VDD."""
+    vgref = bias_point(env)
+    holds = [f"v(xtop.xarr.{array_net(env, cell, 'g')})={vgref:.6f}" for cell in range(CELLS)]
+    for cell in range(CELLS):
+        off = int(cell == CELLS - 1)
+        inner = {"dm": 0, "dmb": 1, "dmt": 0, "dt": 0, "ds": 1,
+                 "om": off, "omb": 1 - off, "os": 1 - off, "oq": off}
+        holds += [f"v(xtop.xd{cell}.{node})={{vdd*{level}}}" for node, level in inner.items()]
+        holds += [f"v(xtop.dp{cell})={{vdd*1}}", f"v(xtop.dn{cell})={{vdd*{off}}}"]
+    return " ".join(holds)
+
+
+def power_up(ramp):
+    """Supply from 0 V in `ramp`, and IBIAS sunk by a kit mirror whose diode takes a current
+    that follows the supply; unlike an ideal sink, the mirror cannot pull IBIAS below VSS.
+
+    Returns the sources and the mirror apart, because the mirror's devices follow the IP's in
+    a deck so that they draw no mismatch of the IP's.
+    """
+    sources = f"""vdd vdd 0 dc {{vdd}} pwl(0 0 {ramp:.4e} {{vdd}})
+iref 0 mirror dc 25u pwl(0 0 {ramp:.4e} 25u)"""
+    return sources, """xmd mirror mirror 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmo ibias mirror 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+rib ibias 0 10meg
+cib ibias 0 0.2p"""
 
 
 def print_cpu():
