@@ -33,8 +33,8 @@ Block diagram
    * - steer_bias
      - Cascoded mirror from IBIAS, the cascode gate VBC, the reference sink on
        CAL, the replica VGREF of a cell under calibration, the replica VGCAL of
-       CAL under calibration, the replica VSERV of B in service, and the PRESET
-       and PRECAL switches that move CAL between them
+       CAL under calibration, the replica VSERV of B in service, the PRESET
+       and PRECAL switches that move CAL between them, and a start-up circuit
    * - steer_cell
      - Main source, trim, cascode, steering pair, calibration switch, guarded
        sampling switch, 0.65 pF hold capacitor at the trim gate G
@@ -169,6 +169,28 @@ edge 13 is 25 ns. Because CAL is pre-set to the service level before the make,
 the make moves only the cell-to-cell spread of that level. The charge that
 still reaches the outputs at each boundary (the handover glitch) follows the
 sign of the bit that moves, and the model counts it.
+
+Power-up
+~~~~~~~~
+
+steer_bias holds a start-up circuit, so the bias leaves the state with no
+current from any supply ramp. While VBN, the gate line of the nmos reference,
+is low, it pulls the cascode gate VBC and the mirror line IBIAS down; once
+VBN carries the reference it lets go, and in operation it draws 1.6 to 4.4 uA
+and leaks at most 13 pA into VBC and IBIAS (ff_hot). After a supply ramp of
+20 ns the bias lines are within 10 mV of their operating point 0.86 to
+1.02 us after the ramp ends. After a ramp of 20 us they follow the supply and
+have settled when it has. The hold capacitors come up uncharged, so every
+hold node starts at VDD, and a cell is within 0.2 % of its final current 3
+to 4 refreshes after a 20 ns ramp (1.7 to 2.4 us, startup bench, extracted
+array, IBIAS sunk by a kit nmos mirror). RST_N may be released at any time
+after power-up, and a cell calibrated while the bias still settles is put
+right by the refreshes that follow. In the whole circuit at tt, with THERM at
+code 8 and RST_N released 20 cycles after the start of a 20 ns ramp, the
+output of every slot of the third refresh is within 4.0 % of a unit current of
+the same slot in the fifth, and from the fourth refresh on (2.13 us after the
+start of the ramp) within 0.14 % (power_up bench, ``signoff sim`` at tt,
+extracted array).
 
 Reset
 ~~~~~
@@ -331,8 +353,9 @@ folders of CI run I (commit d077034), at the worst corner and sample of its row.
 
 .. figure:: convergence.png
 
-   Current of a cell after each refresh from reset, with its hold node
-   starting at either rail (startup bench, tt).
+   Current of a cell after each refresh, from a 20 ns supply ramp with its
+   hold node at VDD, and with the bias running and its hold node at VSS
+   (startup bench, tt).
 
 .. figure:: layout.png
 

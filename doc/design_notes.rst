@@ -845,3 +845,35 @@ calibration run, tt, sample 1). The buffers now follow the IP in the deck,
 and CI run I read the same cell in both runs within 0.014 % of the unit
 current. The same CI run stopped the power bench at its 30-minute time-out,
 because the sequencer's gate-level run doubled its CPU time; it has 60.
+
+The bias did not start from a supply ramp
+-----------------------------------------
+
+Every bench used to start from a DC operating point with an ideal 25 uA sink
+on IBIAS, which has no solution without current, so the solver always found
+the working state. With the supply ramped from 0 V in 20 ns or 20 us, no
+initial condition and IBIAS sunk by a kit nmos mirror, the bias stayed dead at
+tt from both ramps and at ff_hot from the 20 ns ramp (startup bench, extracted
+array): VBC sat within 40 to 90 mV of VDD, VBN at 0.03 to 0.40 V, and the
+bias lines were up to 1015 mV from their operating point. VBC is pulled down
+only by xvbc2, whose gate VBN is fed through cascodes that VBC itself gates,
+and IBIAS reaches its mirror only through xref2, also gated by VBC, so the
+state with no current holds.
+
+A start-up now pulls VBC down while VBN is low. VBN drives a detector (xsu3,
+half of xmn4) against a weak pfet pull-up, whose output SU gates the
+pull-down and sits at 13 to 52 mV in operation. With VBC alone pulled, the
+bias started at every corner, but a 20 ns ramp lifts the mirror gates on
+IBIAS to VDD, and the 25 uA of the sink alone took 1.2 us to bring them down,
+so at tt cell 0 was still 8 uA from its final current between the last two
+of five refreshes. SU therefore pulls IBIAS down too. Pull-downs on IBIAS from
+w=0.5 to w=4 all settled the bias lines within 10 mV 0.85 to 0.98 us after the
+start of the ramp (tt, ss_cold, ff_hot), because the last part is the IBIAS
+line's own time constant, about 0.2 us.
+w=2 was kept. The bias lines now end within 0.5 mV of the operating point
+from both ramps at the four corners of the configuration and at the twelve of
+``make crossed``, and cal_startup reads 3 to 4 refreshes from the power-up
+against 2 from the operating point before. The whole circuit at tt, started
+from a 20 ns ramp with THERM at code 8 (power_up bench), gives the same output
+in every slot as in the fifth refresh within 0.14 % of a unit current from the
+fourth refresh on.

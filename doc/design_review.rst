@@ -371,3 +371,23 @@ Icarus, yosys and OpenSTA.
        1.3 to 5.3 mV out of saturation at fs and 85 C, which no bias setting
        mends without taking the trim's margin, and which the datasheet
        states in its operating conditions
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LF-1
+     - From a supply ramp with no initial condition the bias stayed without
+       current, because VBC at VDD shut every cascode feeding its own
+       pull-down.
+     - high
+     - A start-up pulls VBC and IBIAS down while VBN is low.
+     - rows bias_startup and cal_startup (startup bench)

@@ -19,7 +19,7 @@ capacitor, while the spare carries its bit. A full refresh of 17 slots takes
 
 | Block | File | Contents |
 |---|---|---|
-| steer_bias | spice/steer_bias.spice | Cascoded mirror from IBIAS, VBC diode, reference sink on CAL, VGREF replica of a cell under calibration, VGCAL replica of four cells under calibration with their calibration switches, VSERV replica of an on switch, the PRESET and PRECAL switches |
+| steer_bias | spice/steer_bias.spice | Cascoded mirror from IBIAS, VBC diode, reference sink on CAL, VGREF replica of a cell under calibration, VGCAL replica of four cells under calibration with their calibration switches, VSERV replica of an on switch, the PRESET and PRECAL switches, a start-up that opens VBC and IBIAS while VBN is low |
 | steer_cell | spice/steer_cell.spice | Main source, trim, cascode, steering pair, calibration switch, guarded sampling switch with dummies at G, 0.65 pF hold capacitor |
 | steer_array | spice/steer_array.spice, layout/steer_array.py | 17 cells; drawn common-centroid, extracted and simulated as drawn |
 | steer_driver | spice/steer_driver.spice | Clocked latch, low-crossing outputs, OFF turns both switches off |
@@ -266,7 +266,7 @@ pending list holds rows, the run ends in SIGNOFF OPEN.
 | power | power_mw, sequencer_mw | Whole circuit, then the synthesised sequencer on the kit's cells | 211 ns (80 cycles), 135 ns (54 cycles) | 1 | 16.6 min | 8 min and about 10 for the sequencer |
 | droop | droop_pct | Array and bias | 0.76 us | 1 | 42 s | 1 min |
 | calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 24 to 36 s | 1 min |
-| startup | refreshes | Array and bias, cell 0 calibrating once a refresh and the spare holding CAL between, from each rail | 2 x 3.1 us | 4 | 1.1 to 1.6 min | 3 min |
+| startup | bias_error_mv, refreshes, bias_settled_20ns_us | Array, bias and load from supply ramps of 20 ns and 20 us with IBIAS sunk by a kit mirror; then cell 0 calibrating once a refresh and the spare holding CAL between, from a 20 ns ramp and from the operating point with the hold nodes at VSS | 8.0 us, 40 us, 2 x 3.1 us | 4 | 1.1 to 1.6 min | 3 min |
 | headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 3 s | |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s | |
 | seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 6 s | 1 min |
@@ -289,7 +289,11 @@ block runs on their own while designing (`signoff sim signoff/steer.toml
 handover --corner ss_cold --samples 0`). No row reads them, so `signoff run`
 skips them. The handover bench run this way starts every hold node at VGREF,
 so a cell's raw error enters its charges, which the model bench avoids by
-starting from its own calibration run.
+starting from its own calibration run. `power_up`, also read by no row, runs
+the whole circuit from a supply ramp of 20 ns with IBIAS sunk by a kit mirror,
+THERM at code 8 and RST_N released after 20 cycles, and prints the refreshes
+until the output of every slot agrees with that of the fifth refresh
+(`bench/power_up.py`).
 
 The whole-circuit benches give ngspice a largest step (TMAX) of 100 ps, the
 array benches 1 ns. Each was compared once with the step before (20 ps, and
