@@ -175,22 +175,26 @@ Power-up
 
 steer_bias holds a start-up circuit, so the bias leaves the state with no
 current from any supply ramp. While VBN, the gate line of the nmos reference,
-is low, it pulls the cascode gate VBC and the mirror line IBIAS down; once
-VBN carries the reference it lets go, and in operation it draws 1.6 to 4.4 uA
-and leaks at most 13 pA into VBC and IBIAS (ff_hot). After a supply ramp of
-20 ns the bias lines are within 10 mV of their operating point 0.86 to
-1.02 us after the ramp ends. After a ramp of 20 us they follow the supply and
-have settled when it has. The hold capacitors come up uncharged, so every
-hold node starts at VDD, and a cell is within 0.2 % of its final current 3
-to 4 refreshes after a 20 ns ramp (1.7 to 2.4 us, startup bench, extracted
-array, IBIAS sunk by a kit nmos mirror). RST_N may be released at any time
-after power-up, and a cell calibrated while the bias still settles is put
-right by the refreshes that follow. In the whole circuit at tt, with THERM at
-code 8 and RST_N released 20 cycles after the start of a 20 ns ramp, the
-output of every slot of the third refresh is within 4.0 % of a unit current of
-the same slot in the fifth, and from the fourth refresh on (2.13 us after the
-start of the ramp) within 0.14 % (power_up bench, ``signoff sim`` at tt,
-extracted array).
+is low, it pulls the cascode gate VBC and the mirror line IBIAS down. Once VBN
+carries the reference it lets go, and in operation it draws 1.6 to 4.4 uA and
+leaks at most 13 pA into VBC and IBIAS (ff_hot), from the operating point of
+the startup bench's deck at tt, ss_cold, ff_hot and ss_hot.
+
+The startup bench of CI run J ramps the supply from 0 V with no initial
+condition, IBIAS sunk by a kit nmos mirror, and the extracted array and the
+load in place. After a ramp of 20 ns the bias lines are within 10 mV of their
+operating point 0.86 to 1.02 us after the ramp ends. After a ramp of 20 us
+they follow the supply and have settled when it has. The hold capacitors come
+up uncharged, so every hold node starts at VDD, and a cell is within 0.2 % of
+its final current 3 to 4 refreshes after a 20 ns ramp (1.7 to 2.4 us).
+
+RST_N may be released at any time after power-up, and a cell calibrated while
+the bias still settles is put right by the refreshes that follow. In the
+whole circuit at tt, with THERM at code 8 and RST_N released 20 cycles after
+the start of a 20 ns ramp, the output of every slot of the third refresh is
+within 4.0 % of a unit current of the same slot in the fifth, and from the
+fourth refresh on (2.13 us after the start of the ramp) within 0.14 %
+(power_up bench, ``signoff sim`` at tt, extracted array).
 
 Reset
 ~~~~~
@@ -254,7 +258,7 @@ one corner at a time on the routed block with its extracted parasitics.
    :header-rows: 1
    :widths: 30 20 50
 
-   * - Check (flow bench, CI run I (commit d077034))
+   * - Check (flow bench, CI run J (commit f3e662d))
      - Slack, ns
      - Corner
    * - Setup, the whole block
@@ -282,7 +286,7 @@ The select of the SEL muxes changes once, two edges after the reset releases,
 and is given two cycles (a multicycle path), so a late select can let the
 next code into the drivers' first edge after the release.
 
-The sequencer draws 1.60 mW of the 8.04 mW in the power row (tt, 400 MS/s),
+The sequencer draws 1.61 mW of the 8.05 mW in the power row (tt, 400 MS/s),
 from its synthesised netlist on the kit's cells (power bench). Wires inside
 the sequencer carry no load and the kit's cell netlists give no junction
 areas, so its share is likely low.
@@ -290,7 +294,7 @@ areas, so its share is likely low.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from CI run I (commit d077034). The whole-circuit rows simulate the
+Every figure below comes from CI run J (commit f3e662d). The whole-circuit rows simulate the
 drawn array as extracted (capacitance only) with the schematics of the bias,
 drivers and load and the kit's cells, at tt, ss_cold and ff_hot with three
 fixed-seed mismatch samples where the row asks for them; SNDR and SFDR come
@@ -309,10 +313,10 @@ the plan's 400 fF).
 Not met
 ~~~~~~~
 
-The model's per-code levels differ from the transistors' by 0.0096 to
-0.0110 LSB at tt, 0.0038 to 0.0066 LSB at ss_cold and 0.0095 to 0.0105 LSB at
+The model's per-code levels differ from the transistors' by 0.0094 to
+0.0118 LSB at tt, 0.0057 to 0.0073 LSB at ss_cold and 0.0092 to 0.0110 LSB at
 ff_hot, over the limit of 0.01 LSB (model_agreement) in two samples at tt and
-one at ff_hot. The steps of several codes leave less settling tail per code
+two at ff_hot. The steps of several codes leave less settling tail per code
 than one-code steps, which the model's tail term does not follow; three
 forms of that term were tried.
 
@@ -329,7 +333,7 @@ Plots
 -----
 
 Each plot is drawn by ``make plots RUN=build/signoff/steer`` from the run
-folders of CI run I (commit d077034), at the worst corner and sample of its row.
+folders of CI run J (commit f3e662d), at the worst corner and sample of its row.
 
 .. figure:: spectrum.png
 

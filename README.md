@@ -133,30 +133,31 @@ Every bench of `signoff/steer.toml` that holds the array runs its extraction:
 the array drawn by `layout/steer_array.py`, extracted in Magic (capacitance
 only) with its parallel fingers merged (`make pex`). The bias, drivers, load
 and kit cells are schematics, with the wires from the array to the load and
-the clock spine estimated in steer_top. The figures below are from CI run I:
-`bash .ci/run` on a clean clone of commit d077034 with an empty HOME, on this
+the clock spine estimated in steer_top. The figures below are from CI run J:
+`bash .ci/run` on a clean clone of commit f3e662d with an empty HOME, on this
 machine's 8 cores, with three fixed-seed mismatch samples a corner for the dac
 and model benches. It ended in SIGNOFF PASS for `signoff/steer_array.toml` and
-SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 3639 s (61 minutes) of
-tests. The planted faults preset_left_out (sndr 38.4 to 43.5 dB at ff_hot and ss_cold) and sampling_window_late (3162 failed checks in the seq bench) failed their rows as they should; sampling_switch_phase stays a listed miss. The datasheet, `doc/datasheet.rst`, gives the same figures by
+SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 2515 s (42 minutes) of
+tests. The planted faults preset_left_out (sndr 38.4 to 52.1 dB, six of nine runs under the limit) and sampling_window_late (3162 failed checks in the seq bench) failed their rows as they should; sampling_switch_phase stays a listed miss. The datasheet, `doc/datasheet.rst`, gives the same figures by
 row with the IP's pins, conditions and timing.
 
 | Row | Limit | Circuit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| sndr | at least 50 dB | model from block runs on the extracted array | 68.9 to 69.1 dB | 66.0 to 67.0 dB | 64.7 to 65.1 dB |  |
-| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.4 to 79.7 dBc | 72.4 to 73.5 dBc | 67.8 to 68.0 dBc |  |
+| sndr | at least 50 dB | model from block runs on the extracted array | 68.7 to 69.5 dB | 65.9 to 66.4 dB | 64.8 to 65.0 dB |  |
+| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.3 to 79.6 dBc | 72.4 to 72.6 dBc | 67.8 to 68.0 dBc |  |
 | sndr_stretch (printed) | at least 54 dB | model | met | met | met | |
-| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0096 to 0.0110 LSB | 0.0038 to 0.0066 LSB | 0.0095 to 0.0105 LSB |  |
-| cal_error | at most 0.2 % | extracted array | 0.032 to 0.049 % | 0.031 to 0.039 % | 0.030 to 0.049 % |  |
-| raw_error (printed) | none | extracted array | 0.47 to 0.90 % | 0.55 to 1.07 % | 0.43 to 0.79 % |  |
+| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0094 to 0.0118 LSB | 0.0057 to 0.0073 LSB | 0.0092 to 0.0110 LSB |  |
+| cal_error | at most 0.2 % | extracted array | 0.035 to 0.051 % | 0.034 to 0.045 % | 0.039 to 0.051 % |  |
+| raw_error (printed) | none | extracted array | 0.48 to 0.90 % | 0.56 to 1.07 % | 0.43 to 0.79 % |  |
 | droop | at most 0.1 % | extracted array |  |  | 0.0036 % |  |
 | settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.49 ns | 1.77 ns | 1.20 ns | 1.77 ns |
-| inl | at most 0.02 LSB | extracted array | 0.0054 to 0.0070 LSB | 0.0104 to 0.0123 LSB | 0.0082 to 0.0097 LSB |  |
-| function_tt, function | at most 0.5 LSB | extracted array | 0.040 LSB | 0.031 LSB | 0.034 LSB |  |
-| power | at most 10 mW | extracted array, sequencer as kit cells | 8.04 mW, of which the sequencer 1.60 mW | | | |
+| inl | at most 0.02 LSB | extracted array | 0.0052 to 0.0075 LSB | 0.0109 to 0.0118 LSB | 0.0079 to 0.0102 LSB |  |
+| function_tt, function | at most 0.5 LSB | extracted array | 0.039 LSB | 0.031 LSB | 0.034 LSB |  |
+| power | at most 10 mW | extracted array, sequencer as kit cells | 8.05 mW, of which the sequencer 1.61 mW | | | |
 | cal_loop_stability | at least 60 deg | extracted array | 79.4 deg | 81.4 deg | 79.5 deg | 77.9 deg |
-| cal_startup | at most 4 refreshes | extracted array | 2 | 2 | 2 | 2 |
-| cal_headroom (own row) | at least 0 mV | extracted array | 134 mV | 124 mV | 51 mV |  |
+| bias_startup | at most 10 mV | extracted array, bias and load from supply ramps of 20 ns and 20 us | 0.08 mV | 0.00001 mV | 0.33 mV | 0.19 mV |
+| cal_startup | at most 4 refreshes | extracted array, from a 20 ns supply ramp and from the operating point | 3 | 3 | 4 | 4 |
+| cal_headroom (own row) | at least 0 mV | extracted array | 134 mV | 124 mV | 52 mV |  |
 | saturation_headroom (own row) | at least 50 mV | schematic of one cell and the bias | 84 mV | 75 mV | 56 mV | 90 mV |
 | hold_before_preset (own row) | at least 1 edge | sequencer | 1 edge | | | |
 | output_capacitance (steer_array.toml) | at most 400 fF | extracted array alone | | 132 fF | | |
@@ -168,35 +169,35 @@ row with the IP's pins, conditions and timing.
 | sequencer_route | at most 0 | routed sequencer | 0 violations | | | |
 
 The model bench prints the handover charge of each value of the two moving
-bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run I
-they lay within -14.8 to +10.6 fC at every corner and sample. With the
-sequencer clocked from CLK, CLKD carries one clock buffer less, and the
-charges moved against CI run G (-9.9 to +10.8 fC), the largest now -14.8 fC
-for (1,0) at ss_cold, sample 3, close to the budget. Of the error
-terms applied alone, the CAL moves cost the most at ff_hot (65.7 to 65.9 dB) and
-the handover at ss_cold (67.5 to 68.3 dB); the ideal stream gives 70.67 dB with 12
-clipped samples, and the thermal noise, an estimate from .noise,
-0.098 to 0.117 uA rms of i_diff in band.
+bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run J
+they lay within -10.6 to +10.8 fC at every corner and sample, the largest
++10.8 fC for (1,0) at tt, sample 1. In CI run I they reached -14.8 fC at
+ss_cold, sample 3; the devices of the start-up circuit come before the load
+and the drivers in the netlist, so a sample now draws other mismatch for
+those. Of the error terms applied alone, the CAL moves cost the most at
+ff_hot (65.7 to 65.9 dB) and the handover at ss_cold (67.4 to 67.9 dB); the
+ideal stream gives 70.67 dB with 12 clipped samples, and the thermal noise,
+an estimate from .noise, 0.098 to 0.117 uA rms of i_diff in band.
 
 ![output spectrum at ff_hot](doc/spectrum.png)
 
-The spectrum of the model's output at the worst corner and sample of CI run I
-(ff_hot, sample 3, 64.7 dB SNDR), with the largest in-band spur marked. The
+The spectrum of the model's output at the worst corner and sample of CI run J
+(ff_hot, sample 3, 64.8 dB SNDR), with the largest in-band spur marked. The
 spur lies at 18.7 MHz, the image of the tone about fs/16 that the CAL moves
 of every slot make. It is drawn, with the other plots of the datasheet, by
 `make plots RUN=build/signoff/steer` from the run's folders, and `make
 spectrum SPECTRUM_CORNER=ff_hot SPECTRUM_SAMPLE=3` runs the model bench again
 at one corner and draws it alone.
 
-The model's per-code levels differ from the transistors' by 0.0096 to
-0.0110 LSB at tt, 0.0038 to 0.0066 LSB at ss_cold and 0.0095 to 0.0105 LSB at
-ff_hot, over the limit of 0.01 LSB in two samples at tt and one at ff_hot.
+The model's per-code levels differ from the transistors' by 0.0094 to
+0.0118 LSB at tt, 0.0057 to 0.0073 LSB at ss_cold and 0.0092 to 0.0110 LSB at
+ff_hot, over the limit of 0.01 LSB in two samples at tt and two at ff_hot.
 The settling tail of multi-code steps is smaller per code than that of a
 one-code step, and three forms of the tail term were tried (design notes,
 "The model's tail term against the stream"); the row stands in
 `signoff/pending` with its figures. Beside it the dac bench prints
-`model_error_no_tail_lsb` (0.0056 to 0.0126 LSB) and `model_error_nominal_lsb`, the
-comparison with every cell at the mean current (0.0065 to 0.0127 LSB).
+`model_error_no_tail_lsb` (0.0053 to 0.0121 LSB) and `model_error_nominal_lsb`, the
+comparison with every cell at the mean current (0.0074 to 0.0127 LSB).
 
 INL at ss_cold used to read 0.036 to 0.038 LSB on the first extraction and
 0.018 to 0.020 LSB on the schematic, and 0.0144 to 0.0157 LSB before the
@@ -206,14 +207,14 @@ predecessors of its codes are not balanced; a narrower, shorter cascode with
 the same W/L took half of B's capacitance away (design notes, "INL at ss_cold
 came from the settling tail and the stream"). The on steering switch still
 leaves saturation at the top output level at ff_hot (`sat_margin_service_mv`
--26 to -18 mV); its cost is in the design review (RV-4). The impedance at B is
+-25 to -20 mV); its cost is in the design review (RV-4). The impedance at B is
 2.6 to 5.4 Mohm in service, short of the 10 Mohm aimed at (RV-1).
 
 ![levels and INL](doc/dac_levels.png) ![cell errors](doc/cell_errors.png)
 
-Levels and INL of the worst INL run of CI run I (ss_cold, sample 1, 0.0123 LSB), and the
+Levels and INL of the worst INL run of CI run J (ss_cold, sample 2, 0.0118 LSB), and the
 extracted array's cell errors before and after calibration of its worst
-calibrated run (ff_hot, sample 2, 0.049 %), drawn by `make plots` (`make dac` draws the same
+calibrated run (ff_hot, sample 1, 0.051 %), drawn by `make plots` (`make dac` draws the same
 at tt in build/).
 
 The dac bench prints beside its rows the G step when SAMP closes
@@ -260,29 +261,31 @@ pending list holds rows, the run ends in SIGNOFF OPEN.
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run | Budget |
 |---|---|---|---|---|---|---|
-| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 34.1 to 36.8 min | 25 min |
-| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 3.4 to 3.7 min | 3 min |
-| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.5 to 3.0 min | 3 min |
-| power | power_mw, sequencer_mw | Whole circuit, then the synthesised sequencer on the kit's cells | 211 ns (80 cycles), 135 ns (54 cycles) | 1 | 16.6 min | 8 min and about 10 for the sequencer |
-| droop | droop_pct | Array and bias | 0.76 us | 1 | 42 s | 1 min |
-| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 24 to 36 s | 1 min |
-| startup | bias_error_mv, refreshes, bias_settled_20ns_us | Array, bias and load from supply ramps of 20 ns and 20 us with IBIAS sunk by a kit mirror; then cell 0 calibrating once a refresh and the spare holding CAL between, from a 20 ns ramp and from the operating point with the hold nodes at VSS | 8.0 us, 40 us, 2 x 3.1 us | 4 | 1.1 to 1.6 min | 3 min |
-| headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 3 s | |
-| seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | 2 s | |
-| seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 6 s | 1 min |
-| flow | period_ns, setup_slack_ns, hold_slack_ns, violations and each corner's slack | OpenROAD-flow-scripts to the routed block, then OpenSTA at four corners | | 1 | 4.0 min | 6 min |
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 23.3 to 25.5 min | 25 min |
+| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 1.9 to 2.9 min | 3 min |
+| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.1 to 2.2 min | 3 min |
+| power | power_mw, sequencer_mw | Whole circuit, then the synthesised sequencer on the kit's cells | 211 ns (80 cycles), 135 ns (54 cycles) | 1 | 12.6 min, of which the sequencer 7.8 | 8 min and about 10 for the sequencer |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 28 s | 1 min |
+| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 20 to 26 s | 1 min |
+| startup | bias_error_mv, refreshes, bias_settled_20ns_us | Array, bias and load from supply ramps of 20 ns and 20 us with IBIAS sunk by a kit mirror; then cell 0 calibrating once a refresh and the spare holding CAL between, from a 20 ns ramp and from the operating point with the hold nodes at VSS | 8.0 us, 40 us, 2 x 3.1 us | 4 | 1.0 to 1.2 min | 3 min |
+| headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 1 to 2 s | |
+| seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | seconds (not printed) | |
+| seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 4.5 s | 1 min |
+| flow | period_ns, setup_slack_ns, hold_slack_ns, violations and each corner's slack | OpenROAD-flow-scripts to the routed block, then OpenSTA at four corners | | 1 | 2.5 min | 6 min |
 | array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run I, with 12 workers on the 8
-cores, every whole-circuit and array bench on the extracted array. The dac
-bench, whose block runs for the model add about 1.5 minutes, runs over its
-budget of 25 minutes: alone on the machine a dac run at tt without mismatch
-took 34 minutes, so the budget is missed by the run itself and not only by
-the shared cores. The power bench runs the synthesised sequencer for 54
-cycles, averaged over 32, to stay near its budget. The nine dac runs start
-together with the shorter ones on 12 workers (`make signoff JOBS=12`), so
-that they share the cores in one wave, and the faults run after them. CI run
-I took 61 minutes of tests in all, over the 60 minutes aimed at.
+CPU times are the `cpu_s` figures of CI run J, with 12 workers on the 8
+cores, every whole-circuit and array bench on the extracted array. Three of
+the nine dac runs, whose block runs for the model add about 1.5 minutes, end
+just over their budget of 25 minutes (25.1 to 25.5). A dac run at tt without
+mismatch took 13 minutes of CPU under `signoff sim` beside two other runs
+on the same machine, so the shared cores account for most of the rest; CI
+run I gave 34.1 to 36.8 minutes for the same runs. The power bench runs the synthesised sequencer for 54 cycles, averaged
+over 32, and is still over its budget. The nine dac runs start together with
+the shorter ones on 12 workers (`make signoff JOBS=12`), so that they share
+the cores in one wave, and the faults run after them. CI run J took 42
+minutes of tests in all, within the 60 minutes aimed at and over the 40 aimed
+at once the benches' cost is cut.
 
 `handover`, `blocks` and `calibration` in `signoff/steer.toml` run the model's
 block runs on their own while designing (`signoff sim signoff/steer.toml
