@@ -249,11 +249,9 @@ make dac        # installs the Python packages, draws and extracts the array, ru
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
-`make dac` was run on a fresh clone of commit d5c5e0d with an empty HOME,
-beside a first CI run: it ended with exit 0 after 42 minutes (tt without
-mismatch: cal_error 0.025 %, INL 0.0063 LSB, model_error_lsb 0.0105 LSB).
-d5c5e0d differs from d077034 only in where the whole-circuit deck places the
-harness's clock tree and in the power bench's time-out. `.ci/run` is CI run I
+`make dac` was run on a fresh clone of commit f3e662d with an empty HOME,
+after CI run J: it ended with exit 0 after 21 minutes (tt without mismatch:
+cal_error 0.025 %, INL 0.0063 LSB, model_error_lsb 0.0106 LSB). `.ci/run` is CI run J
 above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR. While the
 pending list holds rows, the run ends in SIGNOFF OPEN.
 
