@@ -27,18 +27,6 @@ def slot_levels(time, diff, edges, slot0, slots):
     return np.array(levels)
 
 
-def driver_edges(time, clock, vdd, count):
-    """Rising edges of CLKD by their number from the start. On the first edges of the ramp
-    CLKD stays below half the supply, and it lags its source edge by up to a period."""
-    found = measure.crossings(time, clock, vdd / 2)
-    number = np.floor((found - whole.CLOCK_DELAY) / whole.PERIOD).astype(int)
-    if len(found) < 2 or np.any(np.diff(number) != 1) or number[-1] < count - 1:
-        raise SystemExit(f"CLKD edges {number[:1]} to {number[-1:]} do not run on to {count - 1}")
-    edges = np.full(count, np.nan)
-    edges[number[number < count]] = found[number < count]
-    return edges
-
-
 def main():
     env = whole.Environment()
     slot0 = RELEASE + whole.RELEASE_TO_SLOT0
@@ -47,7 +35,10 @@ def main():
     wave = whole.whole_circuit(env, codes, RELEASE, PROBES, "power_up", TMAX, RAMP)
 
     time, (outp, outn, clock) = measure.read_wrdata(wave, PROBES)
-    edges = driver_edges(time, clock, env.vdd, len(codes) - 1)
+    # CLKD stays below half the supply on the first edges of the ramp, and lags its
+    # source edge by up to a period while the supply rises
+    edges = measure.numbered_edges(measure.crossings(time, clock, env.vdd / 2),
+                                   whole.CLOCK_DELAY, whole.PERIOD, len(codes) - 1)
     levels = slot_levels(time, outp - outn, edges, slot0, slots).reshape(REFRESHES, CELLS)
 
     # each slot against the same slot of the last refresh, as a cell current through the load

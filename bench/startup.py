@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import re
-
 import numpy as np
 
 import array_deck
@@ -56,27 +54,15 @@ def bias_power_up(env, ramp, after):
         env, f"bias from a supply ramp of {ramp:.0e} s", schedule, [0.0] * CELLS,
         probes + ["i(vdd)"], ramp + after, BIAS_TMAX, name, ramp, probes + ["i(vdd)"]), name)
 
-    operating = {}
-    for line in text.splitlines():
-        found = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found and found.group(1).lower() in probes + ["i(vdd)"]:
-            operating.setdefault(found.group(1).lower(), float(found.group(2)))
-    missing = [probe for probe in probes + ["i(vdd)"] if probe not in operating]
-    if missing:
-        raise SystemExit(f"{name}: no operating point printed for {' '.join(missing)}")
-
+    operating = measure.printed_values(text, probes + ["i(vdd)"])
     if operating["v(xb.vbn)"] < WORKING_VBN:
         raise SystemExit(f"{name}: the operating point has no current in the bias")
 
     time, values = measure.read_wrdata(env.folder / f"{name}.wave", probes + ["i(vdd)"])
     final = {probe: wave[-1] for probe, wave in zip(probes + ["i(vdd)"], values)}
-    away = np.zeros(len(time), dtype=bool)
-    for probe, wave in zip(probes, values):
-        away |= np.abs(wave - operating[probe]) > SETTLED
-    if away[-1]:
-        return operating, final, None
-    last = time[np.flatnonzero(away)[-1] + 1] if away.any() else 0.0
-    return operating, final, max(last - ramp, 0.0)
+    settled = measure.settled_after(time, values[:len(probes)],
+                                    [operating[probe] for probe in probes], SETTLED)
+    return operating, final, None if settled is None else max(settled - ramp, 0.0)
 
 
 def one_cell():

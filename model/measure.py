@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 CODES = 17
@@ -66,6 +68,48 @@ def crossings(t, v, level, rising=True):
         index = np.flatnonzero((before > 0) & (after <= 0))
     fraction = before[index] / (before[index] - after[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def printed_values(text, names):
+    """Values of `names` from the lines `name = value` that ngspice's print writes."""
+    names = [name.lower() for name in names]
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1).lower() not in names or match.group(1).lower() in found:
+            continue
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unreadable value in: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no value printed for {' '.join(missing)}")
+    return found
+
+
+def settled_after(t, waves, targets, tolerance):
+    """Time from which every wave stays within `tolerance` of its target, or None while one
+    is still outside at the end of the record."""
+    away = np.zeros(len(t), dtype=bool)
+    for wave, target in zip(waves, targets, strict=True):
+        away |= np.abs(wave - target) > tolerance
+    if away[-1]:
+        return None
+    return t[np.flatnonzero(away)[-1] + 1] if away.any() else t[0]
+
+
+def numbered_edges(found, start, period, count):
+    """Edges 0 to count - 1 of a clock from `start`, each at the crossing that follows it
+    within one period; an edge that gave no crossing is nan."""
+    number = np.floor((np.asarray(found) - start) / period).astype(int)
+    if len(number) < 2 or np.any(np.diff(number) != 1) or number[-1] < count - 1:
+        raise ValueError(f"edges numbered {number[:1]} to {number[-1:]} do not run on, "
+                         f"one a period, to {count - 1}")
+    edges = np.full(count, np.nan)
+    inside = (number >= 0) & (number < count)
+    edges[number[inside]] = np.asarray(found)[inside]
+    return edges
 
 
 def sample(t, v, times):

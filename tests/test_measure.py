@@ -454,3 +454,68 @@ def test_trim_gate_is_cut_from_g():
 def test_trim_found_other_than_once_fails(edit, count):
     with pytest.raises(SystemExit, match=f"found {count} devices"):
         calloop.open_cell(edit(CELL))
+
+
+# operating point, bias settling and numbered clock edges
+
+PRINTED = """Note: vdd: dc value used for op instead of transient time=0 value.
+v(vbc) = 7.462912e-01
+V(xb.vbn) = 7.744455e-01
+i(vdd) = -3.524900e-03
+v(vbc) = 1.5
+"""
+
+
+def test_printed_values_reads_each_name_once():
+    values = measure.printed_values(PRINTED, ["v(vbc)", "v(xb.vbn)", "I(vdd)"])
+    assert values == {"v(vbc)": pytest.approx(0.7462912), "v(xb.vbn)": pytest.approx(0.7744455),
+                      "i(vdd)": pytest.approx(-3.5249e-3)}
+
+
+def test_printed_values_missing_or_garbled_fails():
+    with pytest.raises(ValueError, match="v\\(vgref\\)"):
+        measure.printed_values(PRINTED, ["v(vbc)", "v(vgref)"])
+    with pytest.raises(ValueError, match="unreadable"):
+        measure.printed_values("v(vbc) = 7.46x-01\n", ["v(vbc)"])
+    with pytest.raises(ValueError):
+        measure.printed_values("", ["v(vbc)"])
+
+
+def test_settled_after_takes_the_later_wave_in_either_order():
+    t = np.linspace(0, 10e-6, 100001)
+    falling = 1 + np.exp(-t / 1e-6)
+    rising = 2 - 0.5 * np.exp(-t / 2e-6)
+    # 1 us ln(100) and 2 us ln(50)
+    assert measure.settled_after(t, [falling], [1], 0.01) == pytest.approx(4.605e-6, abs=1e-9)
+    assert measure.settled_after(t, [rising], [2], 0.01) == pytest.approx(7.824e-6, abs=1e-9)
+    assert measure.settled_after(t, [falling, rising], [1, 2], 0.01) == pytest.approx(7.824e-6, abs=1e-9)
+    assert measure.settled_after(t, [rising, falling], [2, 1], 0.01) == pytest.approx(7.824e-6, abs=1e-9)
+
+
+def test_settled_after_none_while_outside_at_the_end():
+    t = np.linspace(0, 10e-6, 1001)
+    assert measure.settled_after(t, [1 + np.exp(-t / 5e-6)], [1], 0.01) is None
+    assert measure.settled_after(t, [np.ones_like(t)], [1], 0.01) == 0.0
+    with pytest.raises(ValueError):
+        measure.settled_after(t, [np.ones_like(t)], [1, 2], 0.01)
+
+
+def test_numbered_edges_places_late_and_missing_first_edges():
+    period, start = 2.5e-9, 1e-9
+    lag = np.array([0.6, 0.4, 0.3] + [0.15] * 7)
+    found = start + (np.arange(4, 14) + lag) * period
+    edges = measure.numbered_edges(found, start, period, 12)
+    assert np.all(np.isnan(edges[:4]))
+    assert edges[4] == pytest.approx(start + 4.6 * period)
+    assert edges[11] == pytest.approx(start + 11.15 * period)
+
+
+def test_numbered_edges_gap_or_short_record_fails():
+    period, start = 2.5e-9, 1e-9
+    found = start + (np.arange(0, 10) + 0.15) * period
+    with pytest.raises(ValueError):
+        measure.numbered_edges(np.delete(found, 5), start, period, 10)
+    with pytest.raises(ValueError):
+        measure.numbered_edges(found, start, period, 11)
+    with pytest.raises(ValueError):
+        measure.numbered_edges(found[:1], start, period, 1)
