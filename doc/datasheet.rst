@@ -180,7 +180,7 @@ carries the reference it lets go, and in operation it draws 1.6 to 4.4 uA and
 leaks at most 13 pA into VBC and IBIAS (ff_hot), from the operating point of
 the startup bench's deck at tt, ss_cold, ff_hot and ss_hot.
 
-The startup bench of CI run J ramps the supply from 0 V with no initial
+The startup bench of CI run K ramps the supply from 0 V with no initial
 condition, IBIAS sunk by a kit nmos mirror, and the extracted array and the
 load in place. After a ramp of 20 ns the bias lines are within 10 mV of their
 operating point 0.86 to 1.02 us after the ramp ends. After a ramp of 20 us
@@ -258,7 +258,7 @@ one corner at a time on the routed block with its extracted parasitics.
    :header-rows: 1
    :widths: 30 20 50
 
-   * - Check (flow bench, CI run J (commit f3e662d))
+   * - Check (flow bench, CI run K (commit 2579b79))
      - Slack, ns
      - Corner
    * - Setup, the whole block
@@ -294,7 +294,7 @@ areas, so its share is likely low.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from CI run J (commit f3e662d). The whole-circuit rows simulate the
+Every figure below comes from CI run K (commit 2579b79). The whole-circuit rows simulate the
 drawn array as extracted (capacitance only) with the schematics of the bias,
 drivers and load and the kit's cells, at tt, ss_cold and ff_hot with three
 fixed-seed mismatch samples where the row asks for them; SNDR and SFDR come
@@ -333,7 +333,7 @@ Plots
 -----
 
 Each plot is drawn by ``make plots RUN=build/signoff/steer`` from the run
-folders of CI run J (commit f3e662d), at the worst corner and sample of its row.
+folders of CI run K (commit 2579b79), at the worst corner and sample of its row.
 
 .. figure:: spectrum.png
 

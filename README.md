@@ -133,11 +133,11 @@ Every bench of `signoff/steer.toml` that holds the array runs its extraction:
 the array drawn by `layout/steer_array.py`, extracted in Magic (capacitance
 only) with its parallel fingers merged (`make pex`). The bias, drivers, load
 and kit cells are schematics, with the wires from the array to the load and
-the clock spine estimated in steer_top. The figures below are from CI run J:
-`bash .ci/run` on a clean clone of commit f3e662d with an empty HOME, on this
+the clock spine estimated in steer_top. The figures below are from CI run K:
+`bash .ci/run` on a clean clone of commit 2579b79 with an empty HOME, on this
 machine's 8 cores, with three fixed-seed mismatch samples a corner for the dac
 and model benches. It ended in SIGNOFF PASS for `signoff/steer_array.toml` and
-SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 2515 s (42 minutes) of
+SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 2142 s (36 minutes) of
 tests. The planted faults preset_left_out (sndr 38.4 to 52.1 dB, six of nine runs under the limit) and sampling_window_late (3162 failed checks in the seq bench) failed their rows as they should; sampling_switch_phase stays a listed miss. The datasheet, `doc/datasheet.rst`, gives the same figures by
 row with the IP's pins, conditions and timing.
 
@@ -169,7 +169,7 @@ row with the IP's pins, conditions and timing.
 | sequencer_route | at most 0 | routed sequencer | 0 violations | | | |
 
 The model bench prints the handover charge of each value of the two moving
-bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run J
+bits (b_ret, b_leave), against the budget of 15 fC a boundary. In CI run K
 they lay within -10.6 to +10.8 fC at every corner and sample, the largest
 +10.8 fC for (1,0) at tt, sample 1. In CI run I they reached -14.8 fC at
 ss_cold, sample 3; the devices of the start-up circuit come before the load
@@ -181,7 +181,7 @@ an estimate from .noise, 0.098 to 0.117 uA rms of i_diff in band.
 
 ![output spectrum at ff_hot](doc/spectrum.png)
 
-The spectrum of the model's output at the worst corner and sample of CI run J
+The spectrum of the model's output at the worst corner and sample of CI run K
 (ff_hot, sample 3, 64.8 dB SNDR), with the largest in-band spur marked. The
 spur lies at 18.7 MHz, the image of the tone about fs/16 that the CAL moves
 of every slot make. It is drawn, with the other plots of the datasheet, by
@@ -212,7 +212,7 @@ leaves saturation at the top output level at ff_hot (`sat_margin_service_mv`
 
 ![levels and INL](doc/dac_levels.png) ![cell errors](doc/cell_errors.png)
 
-Levels and INL of the worst INL run of CI run J (ss_cold, sample 2, 0.0118 LSB), and the
+Levels and INL of the worst INL run of CI run K (ss_cold, sample 2, 0.0118 LSB), and the
 extracted array's cell errors before and after calibration of its worst
 calibrated run (ff_hot, sample 1, 0.051 %), drawn by `make plots` (`make dac` draws the same
 at tt in build/).
@@ -249,41 +249,42 @@ make dac        # installs the Python packages, draws and extracts the array, ru
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
-`make dac` was run on a fresh clone of commit f3e662d with an empty HOME,
-after CI run J: it ended with exit 0 after 21 minutes (tt without mismatch:
-cal_error 0.025 %, INL 0.0063 LSB, model_error_lsb 0.0106 LSB). `.ci/run` is CI run J
-above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR. While the
-pending list holds rows, the run ends in SIGNOFF OPEN.
+`make dac` was run on a fresh clone of commit f3e662d with an empty HOME: it
+ended with exit 0 after 21 minutes (tt without mismatch: cal_error 0.025 %,
+INL 0.0063 LSB, model_error_lsb 0.0106 LSB). f3e662d differs from 2579b79
+only in the measurement code of the startup and power_up benches, its tests
+and the documents, and a CI run on it (CI run J) gave the same figures. `.ci/run` is CI run K
+above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR.
+While the pending list holds rows, the run ends in SIGNOFF OPEN.
 
 ## Benches
 
 | Bench | Figures | Circuit | Simulated time | Runs in CI | CPU a run | Budget |
 |---|---|---|---|---|---|---|
-| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 23.3 to 25.5 min | 25 min |
-| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 1.9 to 2.9 min | 3 min |
-| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 1.1 to 2.2 min | 3 min |
-| power | power_mw, sequencer_mw | Whole circuit, then the synthesised sequencer on the kit's cells | 211 ns (80 cycles), 135 ns (54 cycles) | 1 | 12.6 min, of which the sequencer 7.8 | 8 min and about 10 for the sequencer |
-| droop | droop_pct | Array and bias | 0.76 us | 1 | 28 s | 1 min |
-| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 20 to 26 s | 1 min |
-| startup | bias_error_mv, refreshes, bias_settled_20ns_us | Array, bias and load from supply ramps of 20 ns and 20 us with IBIAS sunk by a kit mirror; then cell 0 calibrating once a refresh and the spare holding CAL between, from a 20 ns ramp and from the operating point with the hold nodes at VSS | 8.0 us, 40 us, 2 x 3.1 us | 4 | 1.0 to 1.2 min | 3 min |
-| headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 1 to 2 s | |
+| dac | raw_error_pct, cal_error_pct, inl_lsb, worst_sample_lsb, model_error_lsb and its parts, handover_charge_fc, sat_margin_service_mv, sat_margin_cal_mv, g_step_mv, cal_before_samp_mv, preset_dip_mv, window_drift_pct | Whole circuit with the sequencer, a margin run of one cell and the bias, then the calibration run of the array alone and the tail run of the model | 1.23 us (491 cycles), 0.9 us, 25 ns | 9 (3 samples at 3 corners) | 19.2 to 21.1 min | 25 min |
+| model | sndr_db, sfdr_dbc, ideal_sqnr_db, clipped_samples, handover_00_fc to handover_11_fc, the SNDR of each term alone | Calibration of the array alone, four handovers with the moving cells' drivers, the array while CAL moves at two codes, one cell's tail, a dc sweep, a held cell, .noise, then the model on 2^15 samples | about 1.5 us in all | 9, and 9 more for the fault preset_left_out | 1.6 to 1.9 min | 3 min |
+| settle | settle_ns | Whole circuit | 60 ns | 8 (4 corners at -40 C and 85 C) | 0.9 to 1.9 min | 3 min |
+| power | power_mw, sequencer_mw | Whole circuit, then the synthesised sequencer on the kit's cells | 211 ns (80 cycles), 135 ns (54 cycles) | 1 | 9.5 min, of which the sequencer 5.9 | 8 min and about 10 for the sequencer |
+| droop | droop_pct | Array and bias | 0.76 us | 1 | 39 s | 1 min |
+| calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 17 to 21 s | 1 min |
+| startup | bias_error_mv, refreshes, bias_settled_20ns_us | Array, bias and load from supply ramps of 20 ns and 20 us with IBIAS sunk by a kit mirror; then cell 0 calibrating once a refresh and the spare holding CAL between, from a 20 ns ramp and from the operating point with the hold nodes at VSS | 8.0 us, 40 us, 2 x 3.1 us | 4 | 0.8 to 0.9 min | 3 min |
+| headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 1.3 to 1.4 s | |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | seconds (not printed) | |
-| seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 4.5 s | 1 min |
-| flow | period_ns, setup_slack_ns, hold_slack_ns, violations and each corner's slack | OpenROAD-flow-scripts to the routed block, then OpenSTA at four corners | | 1 | 2.5 min | 6 min |
+| seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 2.9 s | 1 min |
+| flow | period_ns, setup_slack_ns, hold_slack_ns, violations and each corner's slack | OpenROAD-flow-scripts to the routed block, then OpenSTA at four corners | | 1 | 2.2 min | 6 min |
 | array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run J, with 12 workers on the 8
-cores, every whole-circuit and array bench on the extracted array. Three of
-the nine dac runs, whose block runs for the model add about 1.5 minutes, end
-just over their budget of 25 minutes (25.1 to 25.5). A dac run at tt without
-mismatch took 13 minutes of CPU under `signoff sim` beside two other runs
-on the same machine, so the shared cores account for most of the rest; CI
-run I gave 34.1 to 36.8 minutes for the same runs. The power bench runs the synthesised sequencer for 54 cycles, averaged
-over 32, and is still over its budget. The nine dac runs start together with
-the shorter ones on 12 workers (`make signoff JOBS=12`), so that they share
-the cores in one wave, and the faults run after them. CI run J took 42
-minutes of tests in all, within the 60 minutes aimed at and over the 40 aimed
-at once the benches' cost is cut.
+CPU times are the `cpu_s` figures of CI run K, with 12 workers on the 8
+cores, every whole-circuit and array bench on the extracted array. The dac
+runs, whose block runs for the model add about 1.5 minutes, took 19.2 to
+21.1 minutes against their budget of 25; in CI run J, on the same circuit and
+benches, they took 23.3 to 25.5, and in CI run I 34.1 to 36.8, so the
+figure moves by a fifth or more between runs of the same bench on this kind
+of machine. The power bench runs the synthesised sequencer for 54 cycles,
+averaged over 32, and stays within its budget. The nine dac runs start together with the shorter ones on 12 workers
+(`make signoff JOBS=12`), so that they share the cores in one wave, and the
+faults run after them. CI run K took 36 minutes of tests in all, within the
+60 minutes aimed at and over the 40 aimed at once the benches' cost is cut.
 
 `handover`, `blocks` and `calibration` in `signoff/steer.toml` run the model's
 block runs on their own while designing (`signoff sim signoff/steer.toml
@@ -346,7 +347,8 @@ shortest bench of each block at the crossings of the specification's ranges
 (`bench/crossed.toml`); its figures are in the design notes.
 
 The measurement code (levels, INL, worst sample, cell errors, settling time,
-handover charge, loop margin) is in `model/measure.py` and is tested in
+handover charge, loop margin, the bias lines' settling and operating point)
+is in `model/measure.py` and is tested in
 `tests/test_measure.py`. The modulator is tested in `tests/test_modulator.py`.
 The gm/ID tables that the devices were sized from are `gmid/gmid.csv`,
 generated by `gmid/make_tables.py` from `gmid/gmid.spice`.
