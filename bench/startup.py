@@ -50,16 +50,17 @@ def bias_power_up(env, ramp, after):
     schedule.initial.update(array_deck.calibrating(SPARE))
     name = f"bias_ramp_{ramp * 1e9:.0f}ns"
     probes = list(BIAS_LINES.values())
+    vectors = probes + ["i(vdd)"]
     text = ngspice(env, array_deck.deck(
         env, f"bias from a supply ramp of {ramp:.0e} s", schedule, [0.0] * CELLS,
-        probes + ["i(vdd)"], ramp + after, BIAS_TMAX, name, ramp, probes + ["i(vdd)"]), name)
+        vectors, ramp + after, BIAS_TMAX, name, ramp, vectors), name)
 
-    operating = measure.printed_values(text, probes + ["i(vdd)"])
+    operating = measure.printed_values(text, vectors)
     if operating["v(xb.vbn)"] < WORKING_VBN:
         raise SystemExit(f"{name}: the operating point has no current in the bias")
 
-    time, values = measure.read_wrdata(env.folder / f"{name}.wave", probes + ["i(vdd)"])
-    final = {probe: wave[-1] for probe, wave in zip(probes + ["i(vdd)"], values)}
+    time, values = measure.read_wrdata(env.folder / f"{name}.wave", vectors)
+    final = dict(zip(vectors, (wave[-1] for wave in values)))
     settled = measure.settled_after(time, values[:len(probes)],
                                     [operating[probe] for probe in probes], SETTLED)
     return operating, final, None if settled is None else max(settled - ramp, 0.0)
@@ -73,17 +74,16 @@ def one_cell():
     spare leaves at cell 0's break and joins again in the next slot, with the pre-sets of both
     joins.
     """
-    spare = CELLS - 1
     schedule = array_deck.Schedule(outp=[0])
-    schedule.leave(spare, FIRST_SLOT - SLOT, False)
+    schedule.leave(SPARE, FIRST_SLOT - SLOT, False)
     for refresh in range(REFRESHES):
         start = FIRST_SLOT + refresh * REFRESH
         schedule.calibrate(0, start, True)
         join, following = start + SLOT, start + REFRESH
         changes = {
-            f"calen{spare}": [(at(join, MAKE), 1), (at(following, BREAK - 16), 0)],
-            f"dn{spare}": [(join, 1), (following, 0)],
-            f"samp{spare}": [(at(join, SAMPLE_CLOSE), 1), (at(following, SAMPLE_OPEN - 16), 0)],
+            f"calen{SPARE}": [(at(join, MAKE), 1), (at(following, BREAK - 16), 0)],
+            f"dn{SPARE}": [(join, 1), (following, 0)],
+            f"samp{SPARE}": [(at(join, SAMPLE_CLOSE), 1), (at(following, SAMPLE_OPEN - 16), 0)],
         } | array_deck.bias_changes(join)
         for name, events in changes.items():
             schedule.changes[name].extend(events)
