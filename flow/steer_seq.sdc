@@ -34,16 +34,23 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
 }
 
-# drivers' D and OFF latches, from the driver bench: setup 358 ps at ss_cold (226 at tt,
-# 164 at ff_hot), hold -9 ps at ff_hot (-12 at tt, -17 at ss_cold), measured on D
-set driver_setup 0.358
-set driver_hold -0.009
+# drivers' D and OFF latches at their pins, in steer_top's drive (driver bench): setup of a
+# rising and of a falling edge, the larger of D and OFF, at ss_cold, where it is largest;
+# hold the largest of any edge at tt, ss_cold, ff_hot and ss_hot. Rows driver_setup_rise,
+# driver_setup_fall and driver_hold hold the bench to these figures.
+set driver_setup_rise 0.950
+set driver_setup_fall 0.416
+set driver_hold -0.003
 
-# outputs, each through its kit buffer (buf_1, buf_4 for PRESET) to a driver or the array
-# calen, samp, preset and precal meet the same budget as sel and off, so that every
-# control lands on the edge the drivers latch on
+# outputs, each through its kit buffer (buf_1, buf_4 for PRESET) to a driver or the array.
+# calen, samp, preset and precal meet the larger setup, so that every control lands on the
+# edge the drivers latch on
+set latched [get_ports {sel[*] off[*]}]
+set controls [get_ports {calen[*] samp[*] preset precal}]
 set outputs [get_ports {sel[*] off[*] calen[*] samp[*] preset precal}]
-set_output_delay -clock CLKD -max [expr {$late(buffer_max) + $driver_setup}] $outputs
+set_output_delay -clock CLKD -max -rise [expr {$late(buffer_max) + $driver_setup_rise}] $latched
+set_output_delay -clock CLKD -max -fall [expr {$late(buffer_max) + $driver_setup_fall}] $latched
+set_output_delay -clock CLKD -max [expr {$late(buffer_max) + max($driver_setup_rise, $driver_setup_fall)}] $controls
 set_output_delay -clock CLKD -min [expr {$early(buffer_min) - $driver_hold + $hold_shift}] $outputs
 # the buffer's pin and about 250 um of metal2 to it
 set_load 0.050 $outputs
