@@ -26,10 +26,10 @@ TAIL_MIDDLE = 8
 TAIL_START = 1
 TAIL_HOLD = 4
 D_DELAY = 1.0e-9
-# clock inputs of the other 16 drivers. The value gives CLKD the whole circuit's rise of
-# 0.54 ns (20 to 80 %, ss_cold), and it matters because the tail at the sample grows by about
-# a fifth for 130 fF more.
-DRIVER_CLOCK_LOAD = 120e-15
+# clock inputs of the other 16 drivers. The value gives CLKD the rise of 17 drivers on the
+# spine, 0.54 ns (20 to 80 %, ss_cold), and it matters because the tail at the sample grows
+# by about a fifth for 130 fF more.
+DRIVER_CLOCK_LOAD = 125e-15
 TAIL_TMAX = 100e-12
 TAIL_OPTIONS = "klu method=gear reltol=1e-4"
 
@@ -164,8 +164,8 @@ xck1 ck0 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_8
 cwck clkd 0 100f
 cdrivers clkd 0 {DRIVER_CLOCK_LOAD:.4e}
 vdata datasrc 0 pwl({stream})
-xbd datasrc 0 0 vdd vdd d sky130_fd_sc_hd__buf_1
-xbo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_1
+xbd datasrc 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+xbo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 xd vdd 0 clkd d off dp{STEPPING} dn{STEPPING} steer_driver
 """
     holds = gate_holds(env, vgref) + latched("xd", 0, 0, (f"dp{STEPPING}", f"dn{STEPPING}"))

@@ -20,8 +20,8 @@ cwck clk 0 100f
 * they reach the pins mid-cycle of CLKD at every corner
 vd din 0 pwl(0 0 2.2n 0 2.3n {vdd} 4.7n {vdd} 4.8n 0 7.2n 0 7.3n {vdd} 9.7n {vdd} 9.8n 0 14.7n 0 14.8n {vdd})
 voff offin 0 pwl(0 0 12.2n 0 12.3n {vdd} 14.7n {vdd} 14.8n 0)
-xbd din 0 0 vdd vdd d sky130_fd_sc_hd__buf_1
-xbo offin 0 0 vdd vdd off sky130_fd_sc_hd__buf_1
+xbd din 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+xbo offin 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 * short wire, each buffer sits at its driver
 cwd d 0 5f
 cwo off 0 5f
@@ -62,7 +62,7 @@ vcalb calb 0 pwl(0 {vdd} 9n {vdd} 9.05n 0 17n 0 17.05n {vdd})
 
 * probe driver, D rises adv_rise before source edge 2 and falls adv_fall before edge 4
 vprobe pdin 0 pwl(0 0 {3.425n - adv_rise} 0 {3.525n - adv_rise} {vdd} {8.425n - adv_fall} {vdd} {8.525n - adv_fall} 0)
-xpbd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+xpbd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 cwpd pd 0 5f
 xprobe vdd 0 clk pd 0 pdp pdn steer_driver
 cpp pdp 0 20f
@@ -71,7 +71,7 @@ cpn pdn 0 20f
 * probe driver on OFF with D high, OFF rises adv_off_rise before source edge 2 and falls
 * adv_off_fall before edge 4
 voprobe poin 0 pwl(0 0 {3.425n - adv_off_rise} 0 {3.525n - adv_off_rise} {vdd} {8.425n - adv_off_fall} {vdd} {8.525n - adv_off_fall} 0)
-xpbo poin 0 0 vdd vdd po sky130_fd_sc_hd__buf_1
+xpbo poin 0 0 vdd vdd po sky130_fd_sc_hd__buf_2
 cwpo po 0 5f
 xoprobe vdd 0 clk vdd po odp odn steer_driver
 cop1 odp 0 20f

@@ -99,8 +99,8 @@ def deck(env, name, codes, gates, probes):
             schedule.changes[signal] = [(source(edge - 1) + SEQUENCER, state[index])
                                         for edge, state in states.items() if edge > first]
         holds += driver_ic(cell, data, off)
-        drivers += [f"xbs{cell} sel{cell} 0 0 vdd vdd d{cell} sky130_fd_sc_hd__buf_1",
-                    f"xbo{cell} off{cell} 0 0 vdd vdd o{cell} sky130_fd_sc_hd__buf_1",
+        drivers += [f"xbs{cell} sel{cell} 0 0 vdd vdd d{cell} sky130_fd_sc_hd__buf_2",
+                    f"xbo{cell} off{cell} 0 0 vdd vdd o{cell} sky130_fd_sc_hd__buf_2",
                     f"xd{cell} vdd 0 clkd d{cell} o{cell} dp{cell} dn{cell} steer_driver"]
     holds += [f"v(xarr.{whole.array_net(env, cell, 'g')})={gate:.6f}"
               for cell, gate in enumerate(gates)]

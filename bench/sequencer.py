@@ -25,14 +25,14 @@ LEAF_WIRE = 20e-15
 # drives at about 8.5 fF/um2 plus 0.5 fF/um of overlap, and the junctions of the driver's
 # input transmission gates with the latch gates behind them
 DRIVER_D = 7e-15
-DRIVER_OFF = 4e-15
+DRIVER_OFF = 7e-15
 CELL_CALEN = 17e-15
 CELL_SAMP = 33e-15
 BIAS_PRESET = 72e-15
 BIAS_PRECAL = 36e-15
-DRIVER_CLOCK = 16e-15
+DRIVER_CLOCK = 18e-15
 
-OUTPUTS = {"sel": ("sky130_fd_sc_hd__buf_1", DRIVER_D), "off": ("sky130_fd_sc_hd__buf_1", DRIVER_OFF),
+OUTPUTS = {"sel": ("sky130_fd_sc_hd__buf_2", DRIVER_D), "off": ("sky130_fd_sc_hd__buf_2", DRIVER_OFF),
            "calen": ("sky130_fd_sc_hd__buf_1", CELL_CALEN), "samp": ("sky130_fd_sc_hd__buf_1", CELL_SAMP)}
 CONTROLS = {"preset": ("sky130_fd_sc_hd__buf_4", BIAS_PRESET),
             "precal": ("sky130_fd_sc_hd__buf_1", BIAS_PRECAL)}

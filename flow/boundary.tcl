@@ -4,12 +4,14 @@ set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set here [file dirname [info script]]
 
 # loads in steer_top, in pF
-# clkd: 17 driver clock pins of 6.7 fF each (charge into the pin at tt in ngspice) and the 100 fF spine
+# clkd: 17 driver clock pins of 7.8 fF each (charge into the pin at tt in ngspice) and the 100 fF spine
 # d: a driver's D pin, 17.4 fF while its master is open, and a short wire, because each buffer
 # is placed at its driver and the long wire lies ahead of it
+# ce, sa: the calibration and sampling switches of a cell and a short wire
 # pr: the 32 um gate of the pre-set switch, its inverter and wire
+# pq: the PRECAL switch and a short wire
 # therm: about 100 um of wire from the modulator and the sequencer's pin
-set loads {clkd 0.214 d 0.022 pr 0.080 therm 0.020}
+set loads {clkd 0.233 d 0.022 ce 0.020 sa 0.036 pr 0.080 pq 0.040 therm 0.020}
 
 proc rise_arrival {pin} {
     return [get_property [get_pins $pin] arrival_max_rise]
@@ -41,9 +43,17 @@ foreach corner {ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95} {
     report_wns > /dev/null
 
     set clkd [rise_arrival xck1/X]
-    set buffer_max [expr {max([worst_arrival xbs/X max], [worst_arrival xbp/X max])}]
-    set buffer_min [expr {min([worst_arrival xbs/X min], [worst_arrival xbp/X min])}]
+    # latched: SEL (and OFF, the same cell and load) into a driver; controls: CALEN, SAMP,
+    # PRESET and PRECAL into the array and the bias
+    set latch_max [worst_arrival xbs/X max]
+    set latch_min [worst_arrival xbs/X min]
+    set control_max 0.0
+    set control_min 1e9
+    foreach buffer {xbc xba xbp xbq} {
+        set control_max [expr {max($control_max, [worst_arrival $buffer/X max])}]
+        set control_min [expr {min($control_min, [worst_arrival $buffer/X min])}]
+    }
     set launch_min [worst_arrival xmod/Q min]
-    puts [format "set boundary(%s) {clkd %.3f buffer_max %.3f buffer_min %.3f therm_launch_min %.3f}" \
-        $corner $clkd $buffer_max $buffer_min $launch_min]
+    puts [format "set boundary(%s) {clkd %.3f latch_max %.3f latch_min %.3f control_max %.3f control_min %.3f therm_launch_min %.3f}" \
+        $corner $clkd $latch_max $latch_min $control_max $control_min $launch_min]
 }

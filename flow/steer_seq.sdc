@@ -35,23 +35,26 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # drivers' D and OFF latches at their pins, in steer_top's drive (driver bench): setup of a
-# rising and of a falling edge, the larger of D and OFF, at ss_cold, where it is largest;
-# hold the largest of any edge at tt, ss_cold, ff_hot and ss_hot. Rows driver_setup_rise,
-# driver_setup_fall and driver_hold hold the bench to these figures.
-set driver_setup_rise 0.950
-set driver_setup_fall 0.416
-set driver_hold -0.003
+# rising and of a falling edge, the larger of D and OFF at any of tt, ss_cold, ff_hot and
+# ss_hot (256 ps at ss_cold rising, 13 ps at ff_hot falling), and hold, the largest of any
+# edge at those corners (83 ps at ss_cold), each with about a step of the bench's bisection
+# to spare. Rows driver_setup_rise, driver_setup_fall and driver_hold hold the bench to
+# these figures.
+set driver_setup_rise 0.270
+set driver_setup_fall 0.025
+set driver_hold 0.095
 
-# outputs, each through its kit buffer (buf_1, buf_4 for PRESET) to a driver or the array.
-# calen, samp, preset and precal meet the larger setup, so that every control lands on the
-# edge the drivers latch on
+# outputs, each through its kit buffer: sel and off through buf_2 to a driver, calen, samp
+# and precal through buf_1 and preset through buf_4 to the array and the bias. The controls
+# meet the larger setup, so that every control lands on the edge the drivers latch on
 set latched [get_ports {sel[*] off[*]}]
 set controls [get_ports {calen[*] samp[*] preset precal}]
+set_output_delay -clock CLKD -max -rise [expr {$late(latch_max) + $driver_setup_rise}] $latched
+set_output_delay -clock CLKD -max -fall [expr {$late(latch_max) + $driver_setup_fall}] $latched
+set_output_delay -clock CLKD -max [expr {$late(control_max) + max($driver_setup_rise, $driver_setup_fall)}] $controls
+set_output_delay -clock CLKD -min [expr {$early(latch_min) - $driver_hold + $hold_shift}] $latched
+set_output_delay -clock CLKD -min [expr {$early(control_min) - $driver_hold + $hold_shift}] $controls
 set outputs [get_ports {sel[*] off[*] calen[*] samp[*] preset precal}]
-set_output_delay -clock CLKD -max -rise [expr {$late(buffer_max) + $driver_setup_rise}] $latched
-set_output_delay -clock CLKD -max -fall [expr {$late(buffer_max) + $driver_setup_fall}] $latched
-set_output_delay -clock CLKD -max [expr {$late(buffer_max) + max($driver_setup_rise, $driver_setup_fall)}] $controls
-set_output_delay -clock CLKD -min [expr {$early(buffer_min) - $driver_hold + $hold_shift}] $outputs
 # the buffer's pin and about 250 um of metal2 to it
 set_load 0.050 $outputs
 

@@ -24,41 +24,42 @@ xload OUTP OUTN VSS steer_load
 xck0 CLK VSS VSS VDD VDD CK0 sky130_fd_sc_hd__clkbuf_4
 xck1 CK0 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_8
 
-* sequencer outputs into the drivers and cells
-xbs0 SEL0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_1
-xbo0 OFF0 VSS VSS VDD VDD O0 sky130_fd_sc_hd__buf_1
-xbs1 SEL1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_1
-xbo1 OFF1 VSS VSS VDD VDD O1 sky130_fd_sc_hd__buf_1
-xbs2 SEL2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__buf_1
-xbo2 OFF2 VSS VSS VDD VDD O2 sky130_fd_sc_hd__buf_1
-xbs3 SEL3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__buf_1
-xbo3 OFF3 VSS VSS VDD VDD O3 sky130_fd_sc_hd__buf_1
-xbs4 SEL4 VSS VSS VDD VDD D4 sky130_fd_sc_hd__buf_1
-xbo4 OFF4 VSS VSS VDD VDD O4 sky130_fd_sc_hd__buf_1
-xbs5 SEL5 VSS VSS VDD VDD D5 sky130_fd_sc_hd__buf_1
-xbo5 OFF5 VSS VSS VDD VDD O5 sky130_fd_sc_hd__buf_1
-xbs6 SEL6 VSS VSS VDD VDD D6 sky130_fd_sc_hd__buf_1
-xbo6 OFF6 VSS VSS VDD VDD O6 sky130_fd_sc_hd__buf_1
-xbs7 SEL7 VSS VSS VDD VDD D7 sky130_fd_sc_hd__buf_1
-xbo7 OFF7 VSS VSS VDD VDD O7 sky130_fd_sc_hd__buf_1
-xbs8 SEL8 VSS VSS VDD VDD D8 sky130_fd_sc_hd__buf_1
-xbo8 OFF8 VSS VSS VDD VDD O8 sky130_fd_sc_hd__buf_1
-xbs9 SEL9 VSS VSS VDD VDD D9 sky130_fd_sc_hd__buf_1
-xbo9 OFF9 VSS VSS VDD VDD O9 sky130_fd_sc_hd__buf_1
-xbs10 SEL10 VSS VSS VDD VDD D10 sky130_fd_sc_hd__buf_1
-xbo10 OFF10 VSS VSS VDD VDD O10 sky130_fd_sc_hd__buf_1
-xbs11 SEL11 VSS VSS VDD VDD D11 sky130_fd_sc_hd__buf_1
-xbo11 OFF11 VSS VSS VDD VDD O11 sky130_fd_sc_hd__buf_1
-xbs12 SEL12 VSS VSS VDD VDD D12 sky130_fd_sc_hd__buf_1
-xbo12 OFF12 VSS VSS VDD VDD O12 sky130_fd_sc_hd__buf_1
-xbs13 SEL13 VSS VSS VDD VDD D13 sky130_fd_sc_hd__buf_1
-xbo13 OFF13 VSS VSS VDD VDD O13 sky130_fd_sc_hd__buf_1
-xbs14 SEL14 VSS VSS VDD VDD D14 sky130_fd_sc_hd__buf_1
-xbo14 OFF14 VSS VSS VDD VDD O14 sky130_fd_sc_hd__buf_1
-xbs15 SEL15 VSS VSS VDD VDD D15 sky130_fd_sc_hd__buf_1
-xbo15 OFF15 VSS VSS VDD VDD O15 sky130_fd_sc_hd__buf_1
-xbs16 SEL16 VSS VSS VDD VDD D16 sky130_fd_sc_hd__buf_1
-xbo16 OFF16 VSS VSS VDD VDD O16 sky130_fd_sc_hd__buf_1
+* sequencer outputs into the drivers and cells. SEL and OFF through buf_2: the slow edge of a
+* buf_1 into the driver's input added about 0.3 ns to its setup at ss_cold
+xbs0 SEL0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_2
+xbo0 OFF0 VSS VSS VDD VDD O0 sky130_fd_sc_hd__buf_2
+xbs1 SEL1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_2
+xbo1 OFF1 VSS VSS VDD VDD O1 sky130_fd_sc_hd__buf_2
+xbs2 SEL2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__buf_2
+xbo2 OFF2 VSS VSS VDD VDD O2 sky130_fd_sc_hd__buf_2
+xbs3 SEL3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__buf_2
+xbo3 OFF3 VSS VSS VDD VDD O3 sky130_fd_sc_hd__buf_2
+xbs4 SEL4 VSS VSS VDD VDD D4 sky130_fd_sc_hd__buf_2
+xbo4 OFF4 VSS VSS VDD VDD O4 sky130_fd_sc_hd__buf_2
+xbs5 SEL5 VSS VSS VDD VDD D5 sky130_fd_sc_hd__buf_2
+xbo5 OFF5 VSS VSS VDD VDD O5 sky130_fd_sc_hd__buf_2
+xbs6 SEL6 VSS VSS VDD VDD D6 sky130_fd_sc_hd__buf_2
+xbo6 OFF6 VSS VSS VDD VDD O6 sky130_fd_sc_hd__buf_2
+xbs7 SEL7 VSS VSS VDD VDD D7 sky130_fd_sc_hd__buf_2
+xbo7 OFF7 VSS VSS VDD VDD O7 sky130_fd_sc_hd__buf_2
+xbs8 SEL8 VSS VSS VDD VDD D8 sky130_fd_sc_hd__buf_2
+xbo8 OFF8 VSS VSS VDD VDD O8 sky130_fd_sc_hd__buf_2
+xbs9 SEL9 VSS VSS VDD VDD D9 sky130_fd_sc_hd__buf_2
+xbo9 OFF9 VSS VSS VDD VDD O9 sky130_fd_sc_hd__buf_2
+xbs10 SEL10 VSS VSS VDD VDD D10 sky130_fd_sc_hd__buf_2
+xbo10 OFF10 VSS VSS VDD VDD O10 sky130_fd_sc_hd__buf_2
+xbs11 SEL11 VSS VSS VDD VDD D11 sky130_fd_sc_hd__buf_2
+xbo11 OFF11 VSS VSS VDD VDD O11 sky130_fd_sc_hd__buf_2
+xbs12 SEL12 VSS VSS VDD VDD D12 sky130_fd_sc_hd__buf_2
+xbo12 OFF12 VSS VSS VDD VDD O12 sky130_fd_sc_hd__buf_2
+xbs13 SEL13 VSS VSS VDD VDD D13 sky130_fd_sc_hd__buf_2
+xbo13 OFF13 VSS VSS VDD VDD O13 sky130_fd_sc_hd__buf_2
+xbs14 SEL14 VSS VSS VDD VDD D14 sky130_fd_sc_hd__buf_2
+xbo14 OFF14 VSS VSS VDD VDD O14 sky130_fd_sc_hd__buf_2
+xbs15 SEL15 VSS VSS VDD VDD D15 sky130_fd_sc_hd__buf_2
+xbo15 OFF15 VSS VSS VDD VDD O15 sky130_fd_sc_hd__buf_2
+xbs16 SEL16 VSS VSS VDD VDD D16 sky130_fd_sc_hd__buf_2
+xbo16 OFF16 VSS VSS VDD VDD O16 sky130_fd_sc_hd__buf_2
 xbc0 CALEN0 VSS VSS VDD VDD CE0 sky130_fd_sc_hd__buf_1
 xba0 SAMP0 VSS VSS VDD VDD SA0 sky130_fd_sc_hd__buf_1
 xbc1 CALEN1 VSS VSS VDD VDD CE1 sky130_fd_sc_hd__buf_1
