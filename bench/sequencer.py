@@ -121,9 +121,9 @@ def write_netlist(module, folder):
         return names.get(bit, f"n{bit}")
 
     types = sorted({cell["type"] for cell in cells})
-    definitions, pins = kit_cells(types + ["sky130_fd_sc_hd__clkbuf_4",
-                                           "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_1",
-                                           "sky130_fd_sc_hd__buf_4"])
+    buffers = [buffer for buffer, _ in list(OUTPUTS.values()) + list(CONTROLS.values())]
+    definitions, pins = kit_cells(types + ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_8"]
+                                  + buffers)
     lines = []
     for index, cell in enumerate(cells):
         nodes = []

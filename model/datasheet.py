@@ -22,6 +22,7 @@ CIRCUIT = {
     "startup": "extracted array",
     "model": "model from block runs on the extracted array",
     "headroom": "schematic",
+    "driver": "schematic, 17 drivers on CLKD as in steer_top",
     "seq_smoke": "RTL",
     "seq": "RTL",
     "flow": "routed layout at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95",
