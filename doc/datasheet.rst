@@ -19,7 +19,7 @@ Block diagram
 
    IBIAS 25 uA --> steer_bias --VBC VGREF-------------------------------------+
                       +-- CAL: reference sink, PRESET to VSERV, PRECAL to VGCAL --+
-   THERM[15:0] --> steer_seq --SEL OFF--> buf_1 --> steer_driver x17 --DP DN--> steer_array --OUTP OUTN--> steer_load
+   THERM[15:0] --> steer_seq --SEL OFF--> buf_2 --> steer_driver x17 --DP DN--> steer_array --OUTP OUTN--> steer_load
    CLK --> clkbuf_4, clkbuf_8 --CLKD--------------^   CALEN SAMP (buf_1), PRESET PRECAL --^   (2 x 200 ohm)
                                   +-- clkbuf_2 --CLKSEQ--> steer_seq
    RST_N --> steer_seq
@@ -106,8 +106,8 @@ Operating conditions
      - 1 pF a side
      - the settling figures assume it
    * - THERM after CLK rising
-     - 0.13 to 1.0 ns
-     - stable from 0.13 ns (fast corners), valid by 1.0 ns (slow corners);
+     - 0.07 to 1.0 ns
+     - stable from 0.07 ns (fast corners), valid by 1.0 ns (slow corners);
        see Sequencer
 
 The locked corners of the electrical table are tt (1.8 V, 27 C), ss_cold
@@ -180,7 +180,7 @@ carries the reference it lets go, and in operation it draws 1.6 to 4.4 uA and
 leaks at most 13 pA into VBC and IBIAS (ff_hot), from the operating point of
 the startup bench's deck at tt, ss_cold, ff_hot and ss_hot.
 
-The startup bench of CI run K ramps the supply from 0 V with no initial
+The startup bench of CI run M ramps the supply from 0 V with no initial
 condition, IBIAS sunk by a kit nmos mirror, and the extracted array and the
 load in place. After a ramp of 20 ns the bias lines are within 10 mV of their
 operating point 0.86 to 1.02 us after the ramp ends. After a ramp of 20 us
@@ -248,9 +248,16 @@ cycle as a register loaded one edge ahead, and the output registers.
 
 The clock pin of the sequencer is CLK itself, with the flow's tree behind it,
 so the flops are clocked about when CLKD reaches the drivers. The outputs
-must reach the drivers, through their kit buffers, before the next edge of
-CLKD less the drivers' setup (358 ps at ss_cold, driver bench), and must not
-reach them before that edge plus the drivers' hold. THERM is timed against
+must reach the drivers, through their kit buffers (buf_2 for SEL and OFF),
+before the next edge of CLKD less the drivers' setup, and must not reach them
+before that edge plus the drivers' hold. The driver bench measures both at
+the driver's pins as steer_top drives them, each edge of D and OFF apart: a
+rising edge needs 256 ps at ss_cold and a falling one at most 13 ps (ff_hot),
+and an edge that follows CLKD by 83 ps (ss_cold) or more is left for the next
+one (driver bench, schematic, CI run M). The SDC times SEL and OFF to a setup of 0.270 ns rising and 0.025 ns
+falling, CALEN, SAMP, PRESET and PRECAL to 0.270 ns, and every output to a
+hold of 0.095 ns; rows driver_setup_rise, driver_setup_fall and driver_hold
+keep the driver within them. THERM is timed against
 CLK at the IP's pin. The flow is timed with a 2.5 ns clock and a 5 % derate,
 one corner at a time on the routed block with its extracted parasitics.
 
@@ -258,20 +265,20 @@ one corner at a time on the routed block with its extracted parasitics.
    :header-rows: 1
    :widths: 30 20 50
 
-   * - Check (flow bench, CI run K (commit 2579b79))
+   * - Check (flow bench, CI run M (commit 3b0a9f7))
      - Slack, ns
      - Corner
    * - Setup, the whole block
-     - +0.010
-     - ss_n40C_1v60 (THERM through the SEL mux to sel[3], under reset)
+     - +0.039
+     - ss_n40C_1v60 (a register path inside the sequencer)
    * - Setup
-     - +0.203
+     - +0.307
      - ss_100C_1v60
    * - Hold
-     - +0.092
+     - +0.099
      - ff_n40C_1v95
    * - Hold
-     - +0.116
+     - +0.122
      - ff_100C_1v95
    * - Routing DRC and antenna violations
      - 0
@@ -279,8 +286,8 @@ one corner at a time on the routed block with its extracted parasitics.
 
 THERM is assumed to change between 0.25 ns (a dfxtp_1 launch at
 ff_n40C_1v95) and 1.0 ns after CLK rising at the IP's pin. With the routed
-block, THERM may change as late as 1.01 ns at the slow corners and no sooner
-than 0.13 ns at the fast ones.
+block, THERM may change as late as 1.36 ns at the slow corners and no sooner
+than 0.07 ns at the fast ones.
 
 The select of the SEL muxes changes once, two edges after the reset releases,
 and is given two cycles (a multicycle path), so a late select can let the
@@ -294,7 +301,7 @@ areas, so its share is likely low.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from CI run K (commit 2579b79). The whole-circuit rows simulate the
+Every figure below comes from CI run M (commit 3b0a9f7). The whole-circuit rows simulate the
 drawn array as extracted (capacitance only) with the schematics of the bias,
 drivers and load and the kit's cells, at tt, ss_cold and ff_hot with three
 fixed-seed mismatch samples where the row asks for them; SNDR and SFDR come
@@ -313,8 +320,8 @@ the plan's 400 fF).
 Not met
 ~~~~~~~
 
-The model's per-code levels differ from the transistors' by 0.0094 to
-0.0118 LSB at tt, 0.0057 to 0.0073 LSB at ss_cold and 0.0092 to 0.0110 LSB at
+The model's per-code levels differ from the transistors' by 0.0092 to
+0.0113 LSB at tt, 0.0054 to 0.0074 LSB at ss_cold and 0.0091 to 0.0106 LSB at
 ff_hot, over the limit of 0.01 LSB (model_agreement) in two samples at tt and
 two at ff_hot. The steps of several codes leave less settling tail per code
 than one-code steps, which the model's tail term does not follow; three
@@ -333,7 +340,7 @@ Plots
 -----
 
 Each plot is drawn by ``make plots RUN=build/signoff/steer`` from the run
-folders of CI run K (commit 2579b79), at the worst corner and sample of its row.
+folders of CI run M (commit 3b0a9f7), at the worst corner and sample of its row.
 
 .. figure:: spectrum.png
 

@@ -877,3 +877,79 @@ against 2 from the operating point before. The whole circuit at tt, started
 from a 20 ns ramp with THERM at code 8 (power_up bench), gives the same output
 in every slot as in the fifth refresh within 0.14 % of a unit current from the
 fourth refresh on.
+
+The drivers' setup in steer_top was not the driver bench's
+----------------------------------------------------------
+
+The SDC held every output of steer_seq to a drivers' setup of 358 ps at
+ss_cold, from a driver bench that drove D through a buf_2 and clocked one
+driver from a clkbuf_4 with 10 fF. In steer_top D and OFF come through a
+buf_1, and CLKD through the clkbuf_4 and the clkbuf_8 onto 17 drivers and
+100 fF of spine. The driver bench now drives them so and bisects each edge of
+D and OFF apart, with a probe driver on each. On the driver as it stood, a
+rising D needed 856 ps and a rising OFF 950 ps at ss_cold, a falling one 200
+and 416 ps; with those figures in the SDC the routed sequencer had -0.356 ns
+of setup slack at ss_n40C_1v60 (flow bench).
+
+Two causes lay in the drive and in the latch. The master latches held DM and
+OM with static keepers of w=0.42 l=4, whose gates loaded DMB and OMB with
+about 28 fF each while the pass gate fought them, and OFF's master inverter
+was half the size of D's. The buf_1 gave D and OFF a slow edge into the
+driver's input, which the pfet half of the pass gate, lvt at l=0.35, passes
+only near its top. Setup of a rising D and a rising OFF and the largest
+hold, ps, driver bench at ss_cold (schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Driver and drive
+     - Rising D
+     - Rising OFF
+     - Hold
+   * - Static keepers, buf_1 (as it stood)
+     - 856
+     - 950
+     - -3
+   * - Static keepers, buf_4
+     - 434
+     - 547
+     - 46
+   * - Clocked keepers, OFF's inverter as D's, buf_1
+     - 378
+     - 397
+     - 55
+   * - The same with buf_2 (kept)
+     - 238
+     - 256
+     - 83
+   * - The same with buf_4
+     - 191
+     - 209
+     - 84
+
+A first form of the bench, which probed D alone, also tried a static keeper of
+l=1 (with the buf_1 the master never turned at ss_cold), a master pfet of
+w=1.68 (761 ps) and a clkbuf_16 for CLKD (806 ps; it also brings CLKD 0.19 ns
+earlier at ss_n40C_1v60, which the outputs lose as setup slack). The clocked
+keepers are of minimum size and off while the master is open, so the pass
+gate no longer fights them. buf_2 was kept over buf_4 for its smaller hold at
+the fast corner (19 against 27 ps at ff_hot). The two keeper gates on CLK
+raise the clock pin's charge from 6.7 to 7.8 fF and the clock-to-output by 3
+to 5 % (DP falling 367 against 350 ps at ss_cold); the crossing moved by at
+most 2 mV. In steer_top's drive the pair crosses at 0.078 V (ss_cold) to
+0.219 V (ff_hot), with the old latch as with the new, where the light clock of
+the earlier bench gave below 0.09 V: CLKD's edge is slower there.
+
+The SDC now takes a rising and a falling setup and the hold from the driver
+bench with about a bisection step to spare, and the boundary table gives the
+buffers of SEL and OFF apart from those of CALEN, SAMP, PRESET and PRECAL,
+which it had counted as the buf_1 of SEL. The flow bench then gave +0.039 ns
+of setup slack at ss_n40C_1v60 (a register path inside the sequencer; the
+outputs +0.15 ns at worst) and +0.307 ns at ss_100C_1v60.
+
+In CI run M (commit 3b0a9f7) every row held where it held before. INL at
+ss_cold rose from 0.0109 to 0.0118 LSB (CI run K) to 0.0127 to 0.0140 LSB and
+settle at ss_cold from 1.77 to 1.80 ns, with the later edges of the drivers;
+the cause was not run down further. model_agreement read 0.0054 to 0.0113
+LSB against 0.0057 to 0.0118 before.

@@ -391,3 +391,10 @@ Later findings
      - high
      - A start-up pulls VBC and IBIAS down while VBN is low.
      - rows bias_startup and cal_startup (startup bench)
+   * - LF-2
+     - In steer_top's drive the drivers needed 950 ps of setup at ss_cold,
+       not the 358 ps the SDC assumed.
+     - high
+     - Clocked master keepers, SEL and OFF through buf_2, SDC from the
+       driver bench.
+     - rows driver_setup_rise, driver_setup_fall, driver_hold, sequencer_setup

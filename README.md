@@ -133,26 +133,26 @@ Every bench of `signoff/steer.toml` that holds the array runs its extraction:
 the array drawn by `layout/steer_array.py`, extracted in Magic (capacitance
 only) with its parallel fingers merged (`make pex`). The bias, drivers, load
 and kit cells are schematics, with the wires from the array to the load and
-the clock spine estimated in steer_top. The figures below are from CI run K:
-`bash .ci/run` on a clean clone of commit 2579b79 with an empty HOME, on this
+the clock spine estimated in steer_top. The figures below are from CI run M:
+`bash .ci/run` on a clean clone of commit 3b0a9f7 with an empty HOME, on this
 machine's 8 cores, with three fixed-seed mismatch samples a corner for the dac
 and model benches. It ended in SIGNOFF PASS for `signoff/steer_array.toml` and
-SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 2142 s (36 minutes) of
+SIGNOFF OPEN for `signoff/steer.toml` (pending items only), after 2465 s (41 minutes) of
 tests. The planted faults preset_left_out (sndr 38.4 to 52.1 dB, six of nine runs under the limit) and sampling_window_late (3162 failed checks in the seq bench) failed their rows as they should; sampling_switch_phase stays a listed miss. The datasheet, `doc/datasheet.rst`, gives the same figures by
 row with the IP's pins, conditions and timing.
 
 | Row | Limit | Circuit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| sndr | at least 50 dB | model from block runs on the extracted array | 68.7 to 69.5 dB | 65.9 to 66.4 dB | 64.8 to 65.0 dB |  |
-| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.3 to 79.6 dBc | 72.4 to 72.6 dBc | 67.8 to 68.0 dBc |  |
+| sndr | at least 50 dB | model from block runs on the extracted array | 68.2 to 69.5 dB | 65.6 to 67.1 dB | 64.7 to 64.9 dB |  |
+| sfdr | at least 56 dBc | model from block runs on the extracted array | 79.1 to 79.3 dBc | 72.8 to 73.5 dBc | 67.8 to 67.9 dBc |  |
 | sndr_stretch (printed) | at least 54 dB | model | met | met | met | |
-| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0094 to 0.0118 LSB | 0.0057 to 0.0073 LSB | 0.0092 to 0.0110 LSB |  |
-| cal_error | at most 0.2 % | extracted array | 0.035 to 0.051 % | 0.034 to 0.045 % | 0.039 to 0.051 % |  |
+| model_agreement (pending) | at most 0.01 LSB | model against the extracted array | 0.0092 to 0.0113 LSB | 0.0054 to 0.0074 LSB | 0.0091 to 0.0106 LSB |  |
+| cal_error | at most 0.2 % | extracted array | 0.033 to 0.047 % | 0.038 to 0.043 % | 0.028 to 0.053 % |  |
 | raw_error (printed) | none | extracted array | 0.48 to 0.90 % | 0.56 to 1.07 % | 0.43 to 0.79 % |  |
 | droop | at most 0.1 % | extracted array |  |  | 0.0036 % |  |
-| settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.49 ns | 1.77 ns | 1.20 ns | 1.77 ns |
-| inl | at most 0.02 LSB | extracted array | 0.0052 to 0.0075 LSB | 0.0109 to 0.0118 LSB | 0.0079 to 0.0102 LSB |  |
-| function_tt, function | at most 0.5 LSB | extracted array | 0.039 LSB | 0.031 LSB | 0.034 LSB |  |
+| settle (worse of -40 C and 85 C) | at most 2.0 ns | extracted array | 1.49 ns | 1.80 ns | 1.20 ns | 1.80 ns |
+| inl | at most 0.02 LSB | extracted array | 0.0056 to 0.0070 LSB | 0.0127 to 0.0140 LSB | 0.0077 to 0.0097 LSB |  |
+| function_tt, function | at most 0.5 LSB | extracted array | 0.038 LSB | 0.034 LSB | 0.033 LSB |  |
 | power | at most 10 mW | extracted array, sequencer as kit cells | 8.05 mW, of which the sequencer 1.61 mW | | | |
 | cal_loop_stability | at least 60 deg | extracted array | 79.4 deg | 81.4 deg | 79.5 deg | 77.9 deg |
 | bias_startup | at most 10 mV | extracted array, bias and load from supply ramps of 20 ns and 20 us | 0.08 mV | 0.00001 mV | 0.33 mV | 0.19 mV |
@@ -164,8 +164,11 @@ row with the IP's pins, conditions and timing.
 | sequencer_bench | at most 0 checks | RTL, reference model | 0 checks | | | |
 | sequencer_reset | at most 0 bits | RTL in Icarus | 0 bits | | | |
 | sequencer_period | at most 2.5 ns | routed sequencer | 2.5 ns | | | |
-| sequencer_setup | at least 0 ns | routed sequencer, ss_n40C_1v60 and ss_100C_1v60 | +0.010 ns | | | |
-| sequencer_hold | at least 0 ns | routed sequencer, ff_n40C_1v95 and ff_100C_1v95 | +0.092 ns | | | |
+| sequencer_setup | at least 0 ns | routed sequencer, ss_n40C_1v60 and ss_100C_1v60 | +0.039 ns | | | |
+| driver_setup_rise (own row) | at most 270 ps | schematic, 17 drivers as in steer_top | 116 ps | 256 ps | 106 ps | 181 ps |
+| driver_setup_fall (own row) | at most 25 ps | schematic, 17 drivers as in steer_top | -6 ps | -53 ps | 13 ps | -25 ps |
+| driver_hold (own row) | at most 95 ps | schematic, 17 drivers as in steer_top | 30 ps | 83 ps | 19 ps | 55 ps |
+| sequencer_hold | at least 0 ns | routed sequencer, ff_n40C_1v95 and ff_100C_1v95 | +0.099 ns | | | |
 | sequencer_route | at most 0 | routed sequencer | 0 violations | | | |
 
 The model bench prints the handover charge of each value of the two moving
@@ -181,16 +184,16 @@ an estimate from .noise, 0.098 to 0.117 uA rms of i_diff in band.
 
 ![output spectrum at ff_hot](doc/spectrum.png)
 
-The spectrum of the model's output at the worst corner and sample of CI run K
-(ff_hot, sample 3, 64.8 dB SNDR), with the largest in-band spur marked. The
+The spectrum of the model's output at the worst corner and sample of CI run M
+(ff_hot, sample 2, 64.7 dB SNDR), with the largest in-band spur marked. The
 spur lies at 18.7 MHz, the image of the tone about fs/16 that the CAL moves
 of every slot make. It is drawn, with the other plots of the datasheet, by
 `make plots RUN=build/signoff/steer` from the run's folders, and `make
 spectrum SPECTRUM_CORNER=ff_hot SPECTRUM_SAMPLE=3` runs the model bench again
 at one corner and draws it alone.
 
-The model's per-code levels differ from the transistors' by 0.0094 to
-0.0118 LSB at tt, 0.0057 to 0.0073 LSB at ss_cold and 0.0092 to 0.0110 LSB at
+The model's per-code levels differ from the transistors' by 0.0092 to
+0.0113 LSB at tt, 0.0054 to 0.0074 LSB at ss_cold and 0.0091 to 0.0106 LSB at
 ff_hot, over the limit of 0.01 LSB in two samples at tt and two at ff_hot.
 The settling tail of multi-code steps is smaller per code than that of a
 one-code step, and three forms of the tail term were tried (design notes,
@@ -212,9 +215,9 @@ leaves saturation at the top output level at ff_hot (`sat_margin_service_mv`
 
 ![levels and INL](doc/dac_levels.png) ![cell errors](doc/cell_errors.png)
 
-Levels and INL of the worst INL run of CI run K (ss_cold, sample 2, 0.0118 LSB), and the
+Levels and INL of the worst INL run of CI run M (ss_cold, 0.0140 LSB), and the
 extracted array's cell errors before and after calibration of its worst
-calibrated run (ff_hot, sample 1, 0.051 %), drawn by `make plots` (`make dac` draws the same
+calibrated run (ff_hot, 0.053 %), drawn by `make plots` (`make dac` draws the same
 at tt in build/).
 
 The dac bench prints beside its rows the G step when SAMP closes
@@ -249,12 +252,9 @@ make dac        # installs the Python packages, draws and extracts the array, ru
 bash .ci/run    # installs what it uses, then make test: unit tests and signoff run, whole
 ```
 
-`make dac` was run on a fresh clone of commit f3e662d with an empty HOME: it
-ended with exit 0 after 21 minutes (tt without mismatch: cal_error 0.025 %,
-INL 0.0063 LSB, model_error_lsb 0.0106 LSB). f3e662d differs from 2579b79
-only in the measurement code of the startup and power_up benches, its tests
-and the documents, and a CI run on it (CI run J) gave the same figures. `.ci/run` is CI run K
-above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR.
+`make dac` was run on a fresh clone of commit 3b0a9f7 with an empty HOME: it
+ended with exit 0 after 20 minutes (tt without mismatch: cal_error 0.024 %,
+INL 0.0057 LSB, model_error_lsb 0.0101 LSB). `.ci/run` is CI run M above. `make test` fails when `signoff run` ends in SIGNOFF FAIL or ERROR.
 While the pending list holds rows, the run ends in SIGNOFF OPEN.
 
 ## Benches
@@ -269,12 +269,16 @@ While the pending list holds rows, the run ends in SIGNOFF OPEN.
 | calloop | phase_margin_deg, crossover_mhz | One cell under calibration, the bias and the array in service on CAL, loop gain and step | ac and 0.3 us | 4 | 17 to 21 s | 1 min |
 | startup | bias_error_mv, refreshes, bias_settled_20ns_us | Array, bias and load from supply ramps of 20 ns and 20 us with IBIAS sunk by a kit mirror; then cell 0 calibrating once a refresh and the spare holding CAL between, from a 20 ns ramp and from the operating point with the hold nodes at VSS | 8.0 us, 40 us, 2 x 3.1 us | 4 | 0.8 to 0.9 min | 3 min |
 | headroom | headroom_mv and its parts | One cell in service, one under calibration, and the bias | 150 ns | 4 | 1.3 to 1.4 s | |
+| driver | setup_rise_ps, setup_fall_ps, hold_ps and those of D and OFF apart, clock-to-output, crossing_v, b_rise_mv, energy_pj, logic_errors | 17 drivers on CLKD through the kit clock buffers and the spine, D and OFF through buf_2, one cell's steering pair and calibration switch into the load | 18.5 ns, then 14 runs of 10.6 to 13.5 ns | 4 | 2.6 to 3.0 min wall (not printed) | 10 min |
 | seq_smoke | hold_lead_edges | Sequencer in ngspice | 250 ns | 1 | seconds (not printed) | |
 | seq | failures, unknown_outputs, reset_path_gaps | The RTL against its reference model over four refreshes with 60 random resets, the reset test, a Verilator lint | 18075 cycles | 1, and 1 more for the fault sampling_window_late | 2.9 s | 1 min |
 | flow | period_ns, setup_slack_ns, hold_slack_ns, violations and each corner's slack | OpenROAD-flow-scripts to the routed block, then OpenSTA at four corners | | 1 | 2.2 min | 6 min |
 | array_cap (steer_array.toml) | output_cap_ff, cal_cap_ff | The drawn array alone, every switch and source off | ac at 10 MHz | 3 | seconds | |
 
-CPU times are the `cpu_s` figures of CI run K, with 12 workers on the 8
+CPU times are the `cpu_s` figures of CI run K (CI run M: dac 22.5 to 24.7
+min, model 1.8 to 2.3, settle 1.1 to 2.6, startup 0.9 to 1.2, power 11.1 of
+which the sequencer 6.3, flow 2.3; 41 minutes of tests in all, over the 40
+aimed at once the benches' cost is cut), with 12 workers on the 8
 cores, every whole-circuit and array bench on the extracted array. The dac
 runs, whose block runs for the model add about 1.5 minutes, took 19.2 to
 21.1 minutes against their budget of 25; in CI run J, on the same circuit and
@@ -337,12 +341,18 @@ sequencer in steer_top from `flow/boundary_delays.tcl`, written by
 `flow/boundary.tcl` in OpenSTA. `make flow` runs it alone, and `make
 seq_picture` draws the routed block.
 
-`bench/driver.spice` (the driver's delays, crossing, setup and hold) and
-`bench/cellop.spice` (operating points, saturation margins, the impedance at
-B and the current shift between calibration and service of one cell) are
-design decks. No row reads them, so `signoff run` skips them. They run with
-`signoff sim signoff/steer.toml driver --corner tt`, and cellop needs
-`--schematic` because it reads device parameters. `make crossed` runs the
+`bench/driver.spice` runs the drivers as steer_top drives them (D and OFF
+through buf_2, CLKD through the clkbuf_4 and clkbuf_8 onto 17 drivers and the
+spine) and prints a driver's delays, crossing and energy and the setup and
+hold of each edge of D and OFF at the pins. Rows driver_setup_rise,
+driver_setup_fall and driver_hold hold those to the figures that
+`flow/steer_seq.sdc` times the sequencer's outputs to, so a change to the
+driver or its drive that the SDC does not follow fails. `bench/cellop.spice`
+(operating points, saturation margins, the impedance at B and the current
+shift between calibration and service of one cell) is a design deck. No row
+reads it, so `signoff run` skips it; it runs with `signoff sim
+signoff/steer.toml cellop --corner tt --schematic`, since it reads device
+parameters. `make crossed` runs the
 shortest bench of each block at the crossings of the specification's ranges
 (`bench/crossed.toml`); its figures are in the design notes.
 
